@@ -1,0 +1,44 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF := signoff
+
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONPATH := $(CURDIR)
+
+CELLS := rppd_array
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test check-rings pending
+
+all: build
+	$(SIGNOFF) run signoff/wien_bridge.toml
+
+build: $(LAYOUTS) $(NETLISTS)
+
+$(VENV)/installed: pyproject.toml
+	python3.11 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build/gds/%.gds: $(GENERATORS)
+	klayout -zz -rd cell=$* -rd output=$@ -r scripts/build_layout.py
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.sh
+	scripts/netlist.sh $* $@
+
+check-rings: build/gds/rppd_array.gds $(VENV)/installed
+	$(PYTHON) -m cavlet.checks.rings build/gds/rppd_array.gds rppd_array
+
+# Every configuration is signed off once, and all of them run even when one fails.
+test: build $(VENV)/installed
+	$(PYTHON) -m pytest -q
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "open items in signoff/pending:"
+	@grep -v '^[[:space:]]*$$' signoff/pending

@@ -1,0 +1,1 @@
+"""Checks that cavlet runs on its own layouts."""

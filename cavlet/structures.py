@@ -1,0 +1,87 @@
+"""Shapes that the arrays share: boxes, vias, straps, pins and tap rings."""
+
+import pya
+
+from cavlet.technology import LAYERS, RULES, um
+
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(cell, name, left, bottom, right, top):
+    """A rectangle on a named layer, corners in um."""
+    shape = pya.Box(um(min(left, right)), um(min(bottom, top)), um(max(left, right)), um(max(bottom, top)))
+    cell.shapes(layer(cell.layout(), name)).insert(shape)
+    return shape
+
+
+def square(cell, name, x, y, size):
+    half = size / 2
+    return box(cell, name, x - half, y - half, x + half, y + half)
+
+
+def via1(cell, x, y):
+    square(cell, "Via1", x, y, RULES["V1.a"])
+
+
+def via2(cell, x, y):
+    square(cell, "Via2", x, y, RULES["Vn.a"])
+
+
+def via_stack(cell, x, y, top="Metal3", pad=0.6):
+    """Vias from a Metal1 landing up to top, with square pads on the metals between."""
+    via1(cell, x, y)
+    square(cell, "Metal2", x, y, pad)
+    if top == "Metal3":
+        via2(cell, x, y)
+        square(cell, "Metal3", x, y, pad)
+
+
+def pin(cell, metal, name, left, bottom, right, top):
+    """Pin shape and label of a port, on metal that is already drawn there."""
+    box(cell, f"{metal}.pin", left, bottom, right, top)
+    text = pya.Text(name, pya.Trans(um((left + right) / 2), um((bottom + top) / 2)))
+    cell.shapes(layer(cell.layout(), f"{metal}.label")).insert(text)
+
+
+def tap_ring(cell, left, bottom, right, top, width=0.6):
+    """A closed p+ substrate ring whose inner edge is the given box, with contacts and Metal1.
+
+    Returns the outer box in um.
+    """
+    outer = (left - width, bottom - width, right + width, top + width)
+    sides = [
+        (outer[0], outer[1], outer[2], bottom),
+        (outer[0], top, outer[2], outer[3]),
+        (outer[0], bottom, left, top),
+        (right, bottom, outer[2], top),
+    ]
+    for side in sides:
+        box(cell, "Activ", *side)
+        box(cell, "Metal1", *side)
+
+    # pSD over the Activ, by more than pSD.c1 on both edges
+    margin = 0.1
+    for side in sides:
+        grown = (side[0] - margin, side[1] - margin, side[2] + margin, side[3] + margin)
+        box(cell, "pSD", *grown)
+
+    # contact rows along the middle of each side
+    pitch = RULES["Cnt.a"] + RULES["Cnt.b"] + 0.02
+    middle = width / 2
+    _contact_row(cell, outer[0] + middle, outer[2] - middle, outer[1] + middle, pitch, along_x=True)
+    _contact_row(cell, outer[0] + middle, outer[2] - middle, outer[3] - middle, pitch, along_x=True)
+    _contact_row(cell, outer[1] + width + pitch, outer[3] - width - pitch, outer[0] + middle, pitch, along_x=False)
+    _contact_row(cell, outer[1] + width + pitch, outer[3] - width - pitch, outer[2] - middle, pitch, along_x=False)
+    return outer
+
+
+def _contact_row(cell, start, end, across, pitch, along_x):
+    count = int((end - start) / pitch) + 1
+    used = (count - 1) * pitch
+    first = start + ((end - start) - used) / 2
+    for index in range(count):
+        place = round(first + index * pitch, 3)
+        x, y = (place, across) if along_x else (across, place)
+        square(cell, "Cont", x, y, RULES["Cnt.a"])

@@ -1,0 +1,72 @@
+"""SG13G2 layers and the rule values that the generators draw to."""
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.label": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.label": (10, 25),
+    "SalBlock": (28, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.label": (30, 25),
+    "NWell": (31, 0),
+    "HeatRes": (52, 0),
+    "TEXT": (63, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
+}
+
+# Database unit in um
+DBU = 0.001
+
+# Rule values in um, each from "SG13G2 Layout Rules" under the rule's name
+RULES = {
+    "Act.a": 0.15,    # Activ width
+    "Act.b": 0.21,    # Activ space
+    "Cnt.a": 0.16,    # Cont width
+    "Cnt.b": 0.18,    # Cont space
+    "Cnt.c": 0.07,    # Activ enclosure of Cont
+    "Cnt.g2": 0.09,   # pSD overlap of Cont on pSD-Activ
+    "pSD.b": 0.31,    # pSD space
+    "pSD.c1": 0.03,   # pSD enclosure of P+Activ in PWell
+    "M1.a": 0.16,     # Metal1 width
+    "M1.b": 0.18,     # Metal1 space
+    "M1.c1": 0.05,    # Metal1 endcap enclosure of Cont
+    "M1.e": 0.22,     # Metal1 space, one line wider than 0.3
+    "V1.a": 0.19,     # Via1 width
+    "V1.b": 0.22,     # Via1 space
+    "V1.c1": 0.05,    # Metal1 endcap enclosure of Via1
+    "Mn.a": 0.20,     # Metal2 to Metal5 width
+    "Mn.b": 0.21,     # Metal2 to Metal5 space
+    "Mn.c1": 0.05,    # Metal2 to Metal5 endcap enclosure of the via below
+    "Mn.e": 0.24,     # Metal2 to Metal5 space, one line wider than 0.39
+    "Vn.a": 0.19,     # Via2 to Via4 width
+    "Vn.b": 0.22,     # Via2 to Via4 space
+    "Vn.c1": 0.05,    # endcap enclosure of Via2 to Via4 by the metal below
+    "EXTB.c": 0.31,   # EXTBlock space to pSD
+    "Sal.d": 0.20,    # SalBlock space to unrelated Activ
+    "Rppd.b": 0.18,   # pSD enclosure of rppd GatPoly
+    "Rppd.d": 0.18,   # EXTBlock enclosure of rppd GatPoly
+}
+
+# rppd as the kit's model describes it
+RPPD = {
+    "sheet_ohm": 260.0,          # typical sheet resistance per square
+    "head_ohm_m": 35e-6,         # contact head, ohm times metre of width
+    "width_offset_um": 0.006,    # effective width is w plus this
+}
+
+
+def um(value):
+    """A length in um as database units."""
+    return int(round(value / DBU))

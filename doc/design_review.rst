@@ -1,0 +1,213 @@
+Design review
+=============
+
+This table follows the findings of "Design review of the architecture" into
+the repository. Each row gives the case that broke the plan, the fix that the
+plan "cavlet architecture" now carries, the test or run that will cover it,
+and where that test stands here. The figures in the failing cases are the
+review's own. None of them has been reproduced in this repository.
+
+Today the repository builds the rppd_array cell (the rppd common-centroid
+array with its guard ring), its rmatch mismatch bench, the guard-ring check
+run by ``make check-rings`` with its planted fault no_guard_ring, and the
+wien_bridge signoff configuration. No finding is covered by these alone, so
+every row is still open. The bridge core, capacitor array, drivers, AC and
+sweep benches, symbolic model, Verilog-A model and CACE runs are not built
+yet, and neither are the two-core CI timing and the floorplan.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 24 22 22 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - DR1
+     - high
+     - A bridge model made only of sheet resistance times squares, plate
+       capacitance and Magic's lumped capacitors ignores what the kit's rppd
+       model adds. That is its capacitance to the body, the contact heads,
+       the width offset and the body TC at the run temperature. The model
+       phase then misses ngspice by 0.33 degrees at tt and 0.73 at ss,
+       against a limit of 0.05.
+     - The symbolic model evaluates each rppd unit with the kit's
+       expressions at the run temperature and puts half of the model
+       capacitance at each end. cap_cmim scales only its area term with the
+       corner.
+     - The model against ngspice on one rppd unit and one cap_cmim unit at
+       tt, ss and ff and at −40, 27 and 85 C within 0.01 %, one bridge half
+       within 0.01 degrees, and a case without the end capacitance that must
+       fail near 0.22 degrees. Then ac.model_error_deg at every corner.
+     - Not built yet. The symbolic model and the ac bench do not exist. The
+       model tests above and the model_error row will cover it.
+   * - DR2
+     - high
+     - The drivers delay the drive by about 570 ps at tt, a lag of
+       107 mdeg at 500 kHz that moves with temperature and supply. Sweep,
+       trim and Verilog-A were all taken from wien_core with an ideal drive,
+       so a one-point trim was 1.6 K out at 85 C and the Verilog-A model sat
+       about 100 mdeg from the transistor-level block.
+     - The drive bench measures the lag on wien_bridge, and its drift is the
+       stretch row on drive.drift_mdeg. Trim coefficients and the Verilog-A
+       model use the bridge phase plus the drive lag. The va row compares
+       with the transistor-level block.
+     - The drive bench at tt, ss and ff, va on wien_bridge at −40, 27 and
+       85 C, and the summed phase against one long transient of wien_bridge
+       at 27 C with at least six settled periods.
+     - Not built yet. There are no drivers, drive bench, Verilog-A model or
+       va bench. The drive and va benches and the long transient will cover
+       it.
+   * - DR3
+     - high
+     - Magic extracts every driver finger as its own device, and 202 finger
+       devices ran 17 times slower than four multi-finger ones. With 43 delay
+       and 3 power transients, a primitives run missing from the budget,
+       wien_bridge signed off twice by ``make`` and ``make test``, and a full
+       CACE grid, CI on two cores would run past 60 minutes.
+     - Wide fingers, transients started from a settled state and sized in
+       periods, a build-only target, one sign-off per configuration, the
+       full CACE grid run outside CI with committed results, a one-point CACE
+       run inside CI, and check times printed from report.json.
+     - .ci/run timed under ``taskset -c 0,1`` at every landing, where it
+       must stay under 50 minutes.
+     - Not built yet. The two-core timing of .ci/run is not in place, and
+       the drivers and transient benches it must time do not exist. That
+       timing at every landing will cover it.
+   * - DR4
+     - medium
+     - The area row judges the bounding box. A TopMetal1 track between MIM
+       units needs 2.84 µm under MIM.e and TM1.a, which makes the pitch
+       23.2 µm and the capacitor array 232 µm square. With the drivers in a
+       strip of their own the block came to 0.090 mm², and with two tracks
+       per channel to 0.111 mm², against a limit of 0.1 mm².
+     - Top plates wired on TopMetal2 over the units, the drivers placed
+       beside the resistor array, a floorplan budget of about 0.083 mm², and
+       narrower dummies allowed where every active unit keeps the same
+       neighbours.
+     - A dimensioned floorplan in the design notes before drawing, then the
+       area row on the first whole block.
+     - Not built yet. Neither the floorplan nor the whole block exists. The
+       dimensioned floorplan and then the area row will cover it.
+   * - DR5
+     - medium
+     - The row reads ac.model_error_deg, but the plan kept ac as a plain deck
+       and put the model error in a command bench of its own. A figure
+       carries the name of the bench that prints it, so the row would never
+       find its figure.
+     - ac is one command bench. It writes its AC deck around
+       $SIGNOFF_NETLIST, runs it and prints both f0_khz and model_error_deg.
+     - ``signoff sim`` of bench ac at ss prints both figures.
+     - Not built yet. The ac bench does not exist. ``signoff sim`` of ac at
+       ss will cover it.
+   * - DR6
+     - high, later release
+     - In an rhigh bridge the sheet spreads by ±25 % over the corners and
+       TC1 is −2300 ppm/K, so R·C spans 2.7 to 1. f0 falls to 311 kHz at wcs
+       and −40 C and rises to 842 kHz at bcs and 85 C, outside the window of
+       350 to 700 kHz.
+     - The rhigh variant gets its own limits file, reviewed before it is
+       drawn. The f0 row of the rppd bridge runs at −40, 27 and 85 C at every
+       corner.
+     - A hand calculation from the corner parameters and AC runs at
+       (wcs, −40 C) and (bcs, 85 C) when the variant is planned.
+     - Not built yet. The rhigh variant is later work, and the rppd f0 row
+       needs the bridge core and the ac bench. The f0 row at three
+       temperatures, and the hand calculation and AC runs once the variant is
+       planned, will cover it.
+   * - DR7
+     - medium
+     - In ngspice 45 a ``reset`` puts the temperature back to 27 C. A
+       temperature loop that resets can then run every point at 27 C, and
+       sweep and va agree with each other and pass.
+     - The deck sets the temperature again after every reset and prints the
+       phase at every point, and a project row holds the span of the sweep
+       (about 0.77 degrees from −40 to 85 C at tt).
+     - A planted patch that pins the sweep deck to one temperature must fail
+       the span row.
+     - Not built yet. There is no sweep bench, span row or pinned-temperature
+       patch. That patch against the span row will cover it.
+   * - DR8
+     - medium
+     - With half the capacitor array (the cap_half fault) f0 moves to
+       997 kHz at tt, 817 at ss and 1240 at ff. A zero-phase search that
+       stops at 1 MHz finds no point at ff, the failed measure voids the run,
+       and a crash does not count as catching the fault.
+     - The zero-phase search runs from 100 kHz to 3 MHz.
+     - The cap_half fault gives a numeric f0 above 700 kHz at tt, ss and ff.
+     - Not built yet. The capacitor array, the ac bench and the cap_half
+       patch do not exist. The cap_half fault entry will cover it.
+   * - DR9
+     - low
+     - Each resistor of 8 units has 16 contact heads at −950 ppm/K, which
+       pull the effective TC1 down to about 158 ppm/K. The slope is then
+       6.2 mdeg/K and not 6.5, only 3 % above the stretch floor of 6.0, and
+       4 mdeg of phase error is 0.65 K.
+     - The plan quotes 6.2 mdeg/K and 0.65 K. Fewer and longer units would
+       give up to 6.45 mdeg/K.
+     - The sweep bench at tt against a hand value from one unit's resistance
+       at −40 and 85 C.
+     - Not built yet. The rppd_array is built, but the bridge core and the
+       sweep bench are not. The sweep bench at tt will cover it.
+
+Second review
+-------------
+
+These three cases were filed against the trim ROM of the plan. They were
+found by reading, and nothing was simulated. Each one holds for the plan as
+written, which has no address timing and no keeper and stores a correlation.
+Each fix is a rule now written into "Trim ROM", section "Rules the design
+must keep". The ROM is not built yet, so all three wait on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 24 22 20
+
+   * - Id
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - R2.1
+     - The address moves just after the rising clock edge. Word line 0
+       rises while the address still reads word 0, and its via cell pulls
+       the shared bit line low. The address then settles on word 2, which
+       stores a 1 on that bit line, but with precharge off nothing restores
+       the line and the latch takes a 0. A bench that only changes the
+       address while the clock is low never sees this.
+     - Rule "Address held through the read". A[3:0] pass through latches
+       that are transparent only while the clock is low, and the ROM
+       datasheet states their setup and hold times to the rising edge.
+     - The pattern bench changes the address just after each rising edge
+       and must still read all 16 words without a wrong bit.
+     - Not built yet, on the pending list.
+   * - R2.2
+     - The read clock stops high. Precharge is off, so a selected cell
+       without a via leaves its bit line floating, and the leakage of the
+       unselected via cells pulls it down within milliseconds. The sense
+       inverter then sits at mid-rail and draws microamps against the 10 nA
+       standby row, and the transparent output latch can flip. A leak bench
+       that stops the clock low never sees this.
+     - Rule "Keeper at the sense inverter". A weak PMOS keeper sits at the
+       input of each sense inverter, gated by that inverter's output.
+     - The leak bench prints leak.idd_na with the clock stopped low and with
+       it stopped high, each after the bit lines settle.
+     - Not built yet, on the pending list.
+   * - R2.3
+     - A stored correlation of slope and offset cannot turn a die's one-point
+       offset into its slope. That takes the regression gradient
+       r·σ_slope/σ_offset. Take two characterisations with r = 0.8 and
+       σ_offset = 1 degree, one with σ_slope = 0.05 mdeg/K and one with
+       0.20 mdeg/K. A die 1 degree off needs 0.04 mdeg/K of slope correction
+       in the first and 0.16 mdeg/K in the second, yet both give the same
+       ROM contents.
+     - Rule "Regression gradient in place of the correlation". The ROM
+       stores the gradient of slope against offset, and the ROM datasheet
+       gives its unit, scale, sign format and 4-bit word order.
+     - A test decodes the contents file by the datasheet's format.
+     - Not built yet, on the pending list.

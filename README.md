@@ -1,0 +1,46 @@
+# cavlet
+
+cavlet is a Python library of layout primitives for the IHP SG13G2 3.3 V devices
+(sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim) and the blocks of a
+resistor-based temperature sensor tile that are built from them. The first block
+is the Wien-bridge front end of the sensor. Every layout is drawn by our own
+generators through the kit's KLayout PCells, and every block is signed off against
+the specification in `signoff/`.
+
+## Commands
+
+Two commands do all the set-up on a fresh machine, including the Python virtual
+environment in `.venv`.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist into `build/`, then runs `signoff run signoff/wien_bridge.toml` |
+| `make test` | builds, runs pytest, runs `signoff run` once on every configuration in `signoff/`, and prints `signoff/pending` |
+
+Other targets are `make build` (layouts and netlists only) and `make check-rings`
+(the guard-ring check on the built rppd array).
+
+## Tools
+
+The project needs these tools on the machine, as the `chip` machines have them:
+KLayout, xschem, Magic, Netgen, ngspice 45, the IHP SG13G2 process kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs the Debian
+packages that we use by name and checks that the rest are present.
+
+`signoff` is the project's sign-off. Its last line decides, and only
+`SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list in `signoff/pending`, which holds
+every figure not yet met and every cell, view and fault of the specification not
+yet built.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `cavlet/` | the library: technology, PCell placement, structures, arrays, checks |
+| `scripts/` | the layout build entry for KLayout and the xschem netlister |
+| `xschem/` | schematics and symbols |
+| `benches/` | testbenches |
+| `signoff/` | configurations, the locked limits files, the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest files, fixtures and planted faults |
