@@ -13,7 +13,8 @@ run by ``make check-rings`` with its planted fault no_guard_ring, and the
 wien_bridge signoff configuration. No finding is covered by these alone, so
 every row is still open. The bridge core, capacitor array, drivers, AC and
 sweep benches, symbolic model, Verilog-A model and CACE runs are not built
-yet, and neither are the two-core CI timing and the floorplan.
+yet, and neither is the floorplan. The CI timing of DR3 is in place only for
+what exists.
 
 First review
 ------------
@@ -76,9 +77,12 @@ First review
        run inside CI, and check times printed from report.json.
      - .ci/run timed under ``taskset -c 0,1`` at every landing, where it
        must stay under 50 minutes.
-     - Not built yet. The two-core timing of .ci/run is not in place, and
-       the drivers and transient benches it must time do not exist. That
-       timing at every landing will cover it.
+     - Partly in place. ``make build`` builds without signing off, ``make
+       test`` signs each configuration off once, and .ci/run prints each
+       check's time from report.json. With only rppd_array built, .ci/run
+       on a clean clone took 71 s under ``taskset -c 0,1`` on 19 December
+       2026. The drivers and transient benches that the budget is about do
+       not exist yet, so the row stays open until the timing covers them.
    * - DR4
      - medium
      - The area row judges the bounding box. A TopMetal1 track between MIM
