@@ -21,7 +21,7 @@ Each row is a palindrome, and A and D swap places between the rows, as do B and 
 
 The units of a resistor run in series through three routing channels. The upper channel lies above the upper row, the middle one between the rows and the lower one below the lower row. A unit's head reaches its channel by a vertical Metal1 stub, and the strap runs horizontally on Metal2. Stubs of the upper row use the left half of their column and stubs of the lower row the right half, so two stubs never meet in the middle channel.
 
-The order of each chain is chosen so that both terminals of every resistor come out in the upper channel and every resistor has the same strap length. The horizontal straps of each resistor add up to 29 unit pitches. In the middle channel the two stubs of a strap always add up to the channel height, whatever its track. In the outer channels both stubs of a strap come from the heads, so the tracks there are assigned so that the track numbers of each resistor's outer straps add up to the same value. By hand, a resistor has 29 × 2.9 + 7 × 0.5 = 87.6 µm of Metal2, 4 × 4.8 = 19.2 µm of stubs in the middle channel and 3 × 2.0 + 1.4 × 4 = 11.6 µm in the outer channels. That is 118.4 µm, and the generator reports 118.40 µm for each of the four resistors.
+The order of each chain is chosen so that both terminals of every resistor come out in the upper channel and every resistor has the same strap length. The horizontal straps of each resistor add up to 29 unit pitches. In the middle channel the two stubs of a strap always add up to the channel height, whatever its track. In the outer channels both stubs of a strap come from the heads, so the tracks there are assigned so that the track numbers of each resistor's outer straps add up to the same value. From the geometry, a resistor has 29 × 2.9 + 7 × 0.5 = 87.6 µm of Metal2, 4 × 4.8 = 19.2 µm of stubs in the middle channel and 3 × 2.0 + 1.4 × 4 = 11.6 µm in the outer channels. That is 118.4 µm, and the generator reports 118.40 µm for each of the four resistors.
 
 Every unit has the PCell's own contact heads, so all resistors have the same number of contacts. The terminals rise through a Via1 and Via2 stack to Metal3 and leave at the top edge.
 
@@ -56,4 +56,4 @@ The rmatch bench drives 10 µA into the A end of each resistor with the B end an
 
 ## Open points
 
-The extracted netlist carries capacitance only, so the strap resistance does not reach the simulation. By hand it is about 19 Ω of Metal2 (219 squares at 88 mΩ/sq) and 7 Ω of Metal1 stubs (62 squares at 110 mΩ/sq) per resistor, with the typical sheet values of "SG13G2 Process Specification", plus 14 Via1 cuts. That is near 0.08 % of 32 kΩ, and it is the same for every resistor by construction, so it cancels between the halves. The plan's floorplan gives the array with its ring as about 60 µm × 71 µm. Ours is narrower and taller, which the floorplan of the whole block will take into account.
+The extracted netlist carries capacitance only, so the strap resistance does not reach the simulation. Worked out from the drawn squares, it is about 19 Ω of Metal2 (219 squares at 88 mΩ/sq) and 7 Ω of Metal1 stubs (62 squares at 110 mΩ/sq) per resistor, with the typical sheet values of "SG13G2 Process Specification", plus 14 Via1 cuts. That is near 0.08 % of 32 kΩ, and it is the same for every resistor by construction, so it cancels between the halves. The plan's floorplan gives the array with its ring as about 60 µm × 71 µm. Ours is narrower and taller, which the floorplan of the whole block will take into account.
