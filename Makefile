@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build test check-rings pending
 
-all: build
+all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
 
 build: $(LAYOUTS) $(NETLISTS)
@@ -36,6 +36,7 @@ check-rings: build/gds/rppd_array.gds $(VENV)/installed
 # Every configuration is signed off once, and all of them run even when one fails.
 test: build $(VENV)/installed
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory check-rings
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
