@@ -33,7 +33,7 @@ everything that failed is on the pending list in `signoff/pending`, which holds
 every figure not yet met and every cell, view and fault of the specification not
 yet built.
 
-## Layout
+## Repository
 
 | folder | contents |
 |---|---|
