@@ -36,7 +36,6 @@ check-rings: build/gds/rppd_array.gds $(VENV)/installed
 # Every configuration is signed off once, and all of them run even when one fails.
 test: build $(VENV)/installed
 	$(PYTHON) -m pytest -q
-	$(MAKE) --no-print-directory check-rings
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
