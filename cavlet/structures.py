@@ -29,6 +29,14 @@ def via2(cell, x, y):
     square(cell, "Via2", x, y, RULES["Vn.a"])
 
 
+def cuts(cell, name, x, y, columns, rows, size, space):
+    """An array of via cuts centred on (x, y)."""
+    pitch = size + space
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, name, x + (column - (columns - 1) / 2) * pitch, y + (row - (rows - 1) / 2) * pitch, size)
+
+
 def via_stack(cell, x, y, top="Metal3", pad=0.6):
     """Vias from a Metal1 landing up to top, with square pads on the metals between."""
     via1(cell, x, y)
@@ -43,6 +51,31 @@ def pin(cell, metal, name, left, bottom, right, top):
     box(cell, f"{metal}.pin", left, bottom, right, top)
     text = pya.Text(name, pya.Trans(um((left + right) / 2), um((bottom + top) / 2)))
     cell.shapes(layer(cell.layout(), f"{metal}.label")).insert(text)
+
+
+def label(cell, metal, name, x, y):
+    """A net name on metal that is already drawn there, without a pin shape."""
+    cell.shapes(layer(cell.layout(), f"{metal}.label")).insert(pya.Text(name, pya.Trans(um(x), um(y))))
+
+
+def pins_of(cell):
+    """Every labelled pin shape of a cell as {name: [(metal, (left, bottom, right, top))]}, in um."""
+    layout = cell.layout()
+    found = {}
+    for name in LAYERS:
+        if not name.endswith(".pin"):
+            continue
+        metal = name[:-len(".pin")]
+        labels = [(shape.text_string, shape.text_pos) for shape in cell.shapes(layer(layout, f"{metal}.label")).each()
+                  if shape.is_text()]
+        for shape in cell.shapes(layer(layout, name)).each():
+            area = shape.bbox()
+            names = {text for text, place in labels if area.contains(place)}
+            if len(names) != 1:
+                raise RuntimeError(f"{cell.name}: pin shape {area} on {metal} has labels {sorted(names)}")
+            scaled = tuple(value * layout.dbu for value in (area.left, area.bottom, area.right, area.top))
+            found.setdefault(names.pop(), []).append((metal, scaled))
+    return found
 
 
 def tap_ring(cell, left, bottom, right, top, width=0.6):

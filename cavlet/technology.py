@@ -19,6 +19,24 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.label": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.label": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.label": (67, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.label": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.label": (134, 25),
     "NWell": (31, 0),
     "HeatRes": (52, 0),
     "TEXT": (63, 0),
@@ -53,6 +71,22 @@ RULES = {
     "Vn.a": 0.19,     # Via2 to Via4 width
     "Vn.b": 0.22,     # Via2 to Via4 space
     "Vn.c1": 0.05,    # endcap enclosure of Via2 to Via4 by the metal below
+    "Mn.f": 0.60,     # Metal2 to Metal5 space, one line wider than 10 over a run of 10
+    "TV1.a": 0.42,    # TopVia1 width
+    "TV1.b": 0.42,    # TopVia1 space
+    "TV1.c": 0.10,    # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,    # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,    # TopMetal1 width
+    "TM1.b": 1.64,    # TopMetal1 space
+    "TV2.a": 0.90,    # TopVia2 width
+    "TV2.b": 1.06,    # TopVia2 space
+    "TV2.c": 0.50,    # TopMetal1 enclosure of TopVia2
+    "TV2.d": 0.50,    # TopMetal2 enclosure of TopVia2
+    "TM2.a": 2.00,    # TopMetal2 width
+    "TM2.b": 2.00,    # TopMetal2 space
+    "MIM.b": 0.60,    # MIM space
+    "MIM.c": 0.60,    # Metal5 enclosure of MIM
+    "MIM.e": 0.60,    # TopMetal1 space to MIM
     "EXTB.c": 0.31,   # EXTBlock space to pSD
     "Sal.d": 0.20,    # SalBlock space to unrelated Activ
     "Rppd.b": 0.18,   # pSD enclosure of rppd GatPoly
@@ -64,6 +98,12 @@ RPPD = {
     "sheet_ohm": 260.0,          # typical sheet resistance per square
     "head_ohm_m": 35e-6,         # contact head, ohm times metre of width
     "width_offset_um": 0.006,    # effective width is w plus this
+}
+
+# cap_cmim as the kit's model describes it
+CMIM = {
+    "area_f_per_um2": 1.5e-15,       # typical, scaled by the cap corner
+    "perimeter_f_per_um": 40e-18,    # not scaled by the corner
 }
 
 
