@@ -10,9 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import pya  # noqa: E402
 
-from cavlet import rppd_array  # noqa: E402
+from cavlet import cmim_array, rppd_array, wien_core  # noqa: E402
 
-BUILDERS = {"rppd_array": rppd_array.build}
+BUILDERS = {"rppd_array": rppd_array.build, "cmim_array": cmim_array.build, "wien_core": wien_core.build}
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"

@@ -1,0 +1,63 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cavlet.technology import LAYERS
+from cavlet.wien_core import PAIRS, Router
+
+ROOT = Path(__file__).resolve().parents[1]
+LENGTHS = re.compile(r"^wien_core: (\w+) ([\d.]+) um, (\w+) ([\d.]+) um of channel wire$", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """wien_core drawn by the layout build into a folder of its own, with what the build printed."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    output = tmp_path_factory.mktemp("wien_core") / "wien_core.gds"
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    done = subprocess.run(["klayout", "-zz", "-rd", "cell=wien_core", "-rd", f"output={output}",
+                           "-r", str(ROOT / "scripts/build_layout.py")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    return output, done.stdout
+
+
+def test_both_halves_get_the_same_channel_wire(built):
+    _, printed = built
+    found = {(one, two): (float(first), float(second)) for one, first, two, second in LENGTHS.findall(printed)}
+    assert sorted(found) == sorted(PAIRS)
+    for pair, (first, second) in found.items():
+        assert first == pytest.approx(second, abs=0.005), pair
+
+
+def test_ports_and_probes_are_labelled_in_the_top_cell(built):
+    gds, _ = built
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("wien_core")
+    labels = set()
+    for name, (number, datatype) in LAYERS.items():
+        if name.endswith(".label"):
+            labels |= {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
+    assert labels == {"DP", "DN", "OUTP", "OUTN", "VSS", "XP", "XN"}
+
+
+def test_router_refuses_a_slanted_segment():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    router = Router(layout.create_cell("top"))
+    with pytest.raises(ValueError):
+        router.path("XP", [(0.0, 0.0), (1.0, 1.0)])
+
+
+def test_router_adds_up_the_length_of_every_segment():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    router = Router(layout.create_cell("top"))
+    router.path("MP", [(0.0, 10.0), (0.0, 4.0), (7.5, 4.0), (7.5, 0.0)])
+    router.path("MN", [(0.0, 10.0), (0.0, 0.0)])
+    assert router.length == {"MP": 17.5, "MN": 10.0}
