@@ -5,16 +5,19 @@ This table follows the findings of "Design review of the architecture" into
 the repository. Each row gives the case that broke the plan, the fix that the
 plan "cavlet architecture" now carries, the test or run that will cover it,
 and where that test stands here. The figures in the failing cases are the
-review's own. None of them has been reproduced in this repository.
+review's own. Only the case of DR8 has been run here, and its status gives
+the figures measured on our layout, which has more parasitic capacitance than
+the review assumed.
 
 Today the repository builds the rppd_array cell (the rppd common-centroid
-array with its guard ring), its rmatch mismatch bench, the guard-ring check
-run by ``make check-rings`` with its planted fault no_guard_ring, and the
-wien_bridge signoff configuration. No finding is covered by these alone, so
-every row is still open. The bridge core, capacitor array, drivers, AC and
-sweep benches, symbolic model, Verilog-A model and CACE runs are not built
-yet, and neither is the floorplan. The CI timing of DR3 is in place only for
-what exists.
+array with its guard ring) with its rmatch mismatch bench, the cmim_array cell
+(the cap_cmim common-centroid array with its dummy ring), the wien_core cell
+that wires the two arrays as the bridge, the ac bench that measures f0 on
+wien_core, the guard-ring check run by ``make check-rings``, the planted faults
+no_guard_ring and cap_half, and the wien_bridge signoff configuration. The
+drivers, the whole block, the sweep bench, the symbolic model, the Verilog-A
+model and the CACE runs are not built yet. The floorplan of the whole block is
+in the design notes "Floorplan of the sensor bridge".
 
 First review
 ------------
@@ -96,8 +99,11 @@ First review
        neighbours.
      - A dimensioned floorplan in the design notes before drawing, then the
        area row on the first whole block.
-     - Not built yet. Neither the floorplan nor the whole block exists. The
-       dimensioned floorplan and then the area row will cover it.
+     - Partly covered. The dimensioned floorplan is in "Floorplan of the
+       sensor bridge". From the drawn capacitor array, channel and resistor
+       array, with a supply ring budget of 6 µm on each side, the block comes
+       to 238.16 µm × 345.06 µm, or 82180 µm², against 100000 µm². The area
+       row waits for the first whole block.
    * - DR5
      - medium
      - The row reads ac.model_error_deg, but the plan kept ac as a plain deck
@@ -107,8 +113,10 @@ First review
      - ac is one command bench. It writes its AC deck around
        $SIGNOFF_NETLIST, runs it and prints both f0_khz and model_error_deg.
      - ``signoff sim`` of bench ac at ss prints both figures.
-     - Not built yet. The ac bench does not exist. ``signoff sim`` of ac at
-       ss will cover it.
+     - Partly covered. ac is one command bench that writes its AC deck
+       around $SIGNOFF_NETLIST and prints f0_khz. model_error_deg comes
+       with the symbolic model, so ``signoff sim`` of ac at ss prints only
+       f0 so far.
    * - DR6
      - high, later release
      - In an rhigh bridge the sheet spreads by ±25 % over the corners and
@@ -120,10 +128,10 @@ First review
        corner.
      - A hand calculation from the corner parameters and AC runs at
        (wcs, −40 C) and (bcs, 85 C) when the variant is planned.
-     - Not built yet. The rhigh variant is later work, and the rppd f0 row
-       needs the bridge core and the ac bench. The f0 row at three
-       temperatures, and the hand calculation and AC runs once the variant is
-       planned, will cover it.
+     - Partly covered for the rppd bridge. The f0 row runs at −40, 27 and
+       85 C at every corner and gives 389.4 to 585.8 kHz on the extracted
+       wien_core. The rhigh variant is later work, and the hand calculation
+       and AC runs for it wait until it is planned.
    * - DR7
      - medium
      - In ngspice 45 a ``reset`` puts the temperature back to 27 C. A
@@ -144,8 +152,10 @@ First review
        and a crash does not count as catching the fault.
      - The zero-phase search runs from 100 kHz to 3 MHz.
      - The cap_half fault gives a numeric f0 above 700 kHz at tt, ss and ff.
-     - Not built yet. The capacitor array, the ac bench and the cap_half
-       patch do not exist. The cap_half fault entry will cover it.
+     - Covered. The ac bench searches from 100 kHz to 3 MHz. The cap_half
+       fault gave 928.2 kHz at tt and 27 C, 764.5 kHz at ss and 85 C and
+       1146.0 kHz at ff and −40 C, all numbers and all above 700 kHz, and
+       spec:f0 caught it (signoff run of 19 December 2026).
    * - DR9
      - low
      - Each resistor of 8 units has 16 contact heads at −950 ppm/K, which

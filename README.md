@@ -18,7 +18,9 @@ environment in `.venv`.
 | `make test` | builds, runs pytest, runs `signoff run` once on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Other targets are `make build` (layouts and netlists only) and `make check-rings`
-(the guard-ring check on the built rppd array).
+(the guard-ring check on the built rppd array). The cells built so far are the
+resistor array rppd_array, the capacitor array cmim_array and the bridge core
+wien_core, and their design notes are in `doc/`.
 
 ## Tools
 
@@ -40,7 +42,7 @@ yet built.
 | `cavlet/` | the library: technology, PCell placement, structures, arrays, checks |
 | `scripts/` | the layout build entry for KLayout and the xschem netlister |
 | `xschem/` | schematics and symbols |
-| `benches/` | testbenches |
+| `benches/` | testbenches and command benches |
 | `signoff/` | configurations, the locked limits files, the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest files, fixtures and planted faults |

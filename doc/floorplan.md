@@ -1,0 +1,52 @@
+# Floorplan of the sensor bridge
+
+The area row judges the bounding box of wien_bridge, at most 100000 µm², so the block is planned as one rectangle before its parts are drawn. It is symmetric about its vertical axis. The capacitor array sits on top, the resistor array is centred below it, and one driver sits on each side of the resistor array, so DP and DN reach the bridge by wires of equal length.
+
+```
+      |<------------------------ 238.2 ------------------------>|
+      +---------------------------------------------------------+  ---
+      |  supply ring, Metal2 and Metal3                 6.0     |   ^
+      |   +-------------------------------------------------+   |   |
+      |   |                                                 |   |   |
+      |   |            cmim_array  226.2 x 243.6            |   |   |
+      |   |                                                 |   |   |
+      |   +-------------------------------------------------+   |   |
+      |   |            channel  226.2 x 13.9                |   |  345.1
+      |   +-----------------+---------------+---------------+   |   |
+ CKP  |   | driver P        | rppd_array    | driver N      |   |  CKN
+      |   | 86.0 x 75.6     | 54.1 x 75.6   | 86.0 x 75.6   |   |   |
+      |   +-----------------+---------------+---------------+   |   |
+      |                      OUTP     OUTN                      |   v
+      +---------------------------------------------------------+  ---
+```
+
+## Dimensions
+
+The widths and heights of the capacitor array, the channel and the resistor array are those of the drawn wien_core. The driver strips are what is left beside the resistor array within the width of the capacitor array. The supply ring is a budget, not yet drawn.
+
+| part | width | height | source |
+|---|---|---|---|
+| cmim_array | 226.16 µm | 243.56 µm | drawn |
+| routing channel | 226.16 µm | 13.90 µm | drawn |
+| rppd_array | 54.12 µm | 75.60 µm | drawn |
+| one driver strip | 86.02 µm | 75.60 µm | space beside the resistor array |
+| wien_core as a whole | 226.16 µm | 333.06 µm | drawn, 75325 µm² |
+| supply ring and clearance | 6.0 µm on each side | | budget |
+| wien_bridge | 238.16 µm | 345.06 µm | 82180 µm² |
+
+The block comes to 82180 µm², 18 % below the limit of 100000 µm². "cavlet architecture", section Budgets, estimated about 0.083 mm², and the drawn parts agree with it. The capacitor array is narrower than the 232 µm estimated there because its pitch is 22.2 µm rather than 23.2 µm, since no TopMetal1 track runs between its units. The resistor array is taller than planned (75.6 µm against 71 µm), which sets the height of the driver strips.
+
+## Drivers
+
+Each driver strip is 86.0 µm × 75.6 µm and must hold a four-stage chain whose last stage is 200 µm of nmos and 600 µm of pmos, in its own NWell and tap ring. With fingers 20 µm wide, the last stage is 10 nmos and 30 pmos fingers, two rows of roughly 15 µm and 45 µm by 20 µm, which leaves room for the three smaller stages and the rings. If the drivers need more height than the strip gives, the block may grow by up to 74 µm in height before it reaches the limit.
+
+The DP and DN pins of wien_core sit 33 µm either side of the axis, 4 µm below the top of the resistor array, inside the driver strips, where the driver outputs come up to them.
+
+## Pins
+
+| pin | edge |
+|---|---|
+| CKP | left |
+| CKN | right |
+| OUTP, OUTN | bottom, where they leave the resistor array |
+| VDD, VSS | supply ring, on two edges |
