@@ -82,9 +82,11 @@ First review
        must stay under 50 minutes.
      - Partly in place. ``make build`` builds without signing off, ``make
        test`` signs each configuration off once, and .ci/run prints each
-       check's time from report.json. With only rppd_array built, .ci/run
-       on a clean clone took 71 s under ``taskset -c 0,1`` on 19 December
-       2026. The drivers and transient benches that the budget is about do
+       check's time from report.json. With rppd_array, cmim_array and
+       wien_core built, .ci/run on a clean clone of 2cf15ad with an empty
+       HOME took 56 s on 8 cores and 69 s under ``taskset -c 0,1`` on 19
+       December 2026, of which the wien_bridge run's checks took 23 s and
+       43 s. The drivers and transient benches that the budget is about do
        not exist yet, so the row stays open until the timing covers them.
    * - DR4
      - medium
