@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from cavlet.technology import LAYERS
-from cavlet.wien_core import PAIRS, Router
+from cavlet.wien_core import PAIRS, TERMINALS, Router
 
 ROOT = Path(__file__).resolve().parents[1]
 LENGTHS = re.compile(r"^wien_core: (\w+) ([\d.]+) um, (\w+) ([\d.]+) um of channel wire$", re.MULTILINE)
@@ -44,6 +44,19 @@ def test_ports_and_probes_are_labelled_in_the_top_cell(built):
         if name.endswith(".label"):
             labels |= {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
     assert labels == {"DP", "DN", "OUTP", "OUTN", "VSS", "XP", "XN"}
+
+
+def test_schematic_joins_the_resistor_ends_that_the_layout_joins(tmp_path):
+    """LVS merges each chain of units into one resistor and cannot tell its ends apart, so we compare them here."""
+    netlist = tmp_path / "wien_core.spice"
+    done = subprocess.run([str(ROOT / "scripts/netlist.sh"), "wien_core", str(netlist)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    text = netlist.read_text()
+    ports = re.search(r"(?im)^\.subckt rppd_array (.*)$", text)[1].split()
+    nodes = re.search(r"(?im)^xres (.*) rppd_array$", text)[1].split()
+    joined = dict(zip(ports, nodes))
+    assert {net: joined[end] for net, end in TERMINALS.items()} == {net: net for net in TERMINALS}
 
 
 def test_router_refuses_a_slanted_segment():
