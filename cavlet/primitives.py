@@ -3,7 +3,7 @@
 import pya
 
 from cavlet import pcell
-from cavlet.technology import CMIM, LAYERS, RPPD
+from cavlet.technology import CMIM, RPPD
 
 
 class Resistor:
@@ -40,26 +40,16 @@ def rppd(layout, width, length):
 
 
 class Capacitor:
-    """A placed cap_cmim cell with the boxes of its MIM, bottom plate (Metal5) and top plate (TopMetal1), in um."""
+    """A placed cap_cmim cell and its size in um."""
 
     def __init__(self, cell, width, length):
         self.cell, self.width, self.length = cell, width, length
-        self.mim, self.bottom, self.top = (box_of(cell, name) for name in ("MIM", "Metal5", "TopMetal1"))
 
     def farads(self):
         """Typical capacitance from the kit's model card, as the PCell's C is."""
         area = self.width * self.length
         perimeter = 2 * (self.width + self.length)
         return CMIM["area_f_per_um2"] * area + CMIM["perimeter_f_per_um"] * perimeter
-
-
-def box_of(cell, name):
-    layout = cell.layout()
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-    if region.count() != 1:
-        raise RuntimeError(f"expected one {name} shape in {cell.name}, found {region.count()}")
-    found, scale = region.bbox(), layout.dbu
-    return tuple(value * scale for value in (found.left, found.bottom, found.right, found.top))
 
 
 def cmim(layout, width, length):

@@ -82,14 +82,13 @@ def build(layout):
     cell.insert(pya.CellInstArray(resistors.cell_index(), pya.Trans(um(dx), um(dy))))
 
     def resistor_end(net):
-        metal, found = single(resistor_pins, TERMINALS[net])
+        _, found = single(resistor_pins, TERMINALS[net])
         x, _ = centre(found)
         return x + dx, found[3] + dy
 
     def capacitor_tail(name):
-        metal, found = single(capacitor_pins, name)
-        x, y = centre(found)
-        return metal, x, y
+        _, found = single(capacitor_pins, name)
+        return centre(found)
 
     router = Router(cell)
 
@@ -103,9 +102,7 @@ def build(layout):
     # top plates of each half joined on TopMetal1 under the tails, then taken down to Metal4
     sources = {}
     for net, names in (("XP", ("CSP_T", "CPP_T")), ("XN", ("CSN_T", "CPN_T"))):
-        found = [capacitor_tail(name) for name in names]
-        xs = [x for _, x, _ in found]
-        y = found[0][2]
+        xs = [capacitor_tail(name)[0] for name in names]
         bar_bottom = cap_box.bottom - 2.0
         box(cell, "TopMetal1", min(xs) - 1.0, bar_bottom, max(xs) + 1.0, cap_box.bottom + 1.0)
         x = sum(xs) / len(xs)
@@ -114,7 +111,7 @@ def build(layout):
 
     # bottom plates and VSS leave their Metal3 tails through a Via3 pair
     for net, name in (("MP", "CSP_B"), ("MN", "CSN_B"), ("VSS", "VSS")):
-        _, x, y = capacitor_tail(name)
+        x, y = capacitor_tail(name)
         router.via3(x, y)
         sources[net] = (x, y)
 
@@ -152,9 +149,12 @@ def build(layout):
         router.path(net, [(x, drive_y), (x, levels[net]), (ends[net][0], levels[net]), ends[net]])
         pin(cell, "Metal4", net, x - WIRE / 2, drive_y - WIRE / 2, x + WIRE / 2, drive_y + WIRE / 2)
 
-    # VSS from the capacitor array's tail to the corner of the resistor array's guard ring
+    # VSS from the capacitor array's tail down the left side of the resistor array's
+    # guard ring to the corner where its Metal1 VSS pin starts
+    _, ring_pin = single(resistor_pins, "VSS")
     ring = res_box.moved(dx, dy)
-    corner = (ring.left + 0.3, ring.top - 1.0 - 0.3)
+    side = ring_pin[3] - ring_pin[1]
+    corner = (ring_pin[0] + dx + side / 2, ring_pin[1] + dy + PAD / 2)
     via_stack(cell, *corner, top="Metal3")
     router.via3(*corner)
     router.path("VSS", [sources["VSS"], (sources["VSS"][0], tracks[4]), (corner[0], tracks[4]), corner])

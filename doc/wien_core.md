@@ -58,7 +58,7 @@ All figures below come from `signoff run signoff/wien_bridge.toml` with signoff 
 |---|---|
 | DRC, LVS, PEX of wien_core | pass |
 | bounding box | 226.16 µm × 333.06 µm, 75325 µm² |
-| wiring capacitance | 1243 fF |
+| wiring capacitance | 1244 fF |
 
 f0 in kHz, limit 350 to 700:
 
