@@ -5,7 +5,7 @@ SIGNOFF := signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-CELLS := rppd_array cmim_array wien_core
+CELLS := rppd_array cmim_array wien_core driver_pair
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)

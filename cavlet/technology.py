@@ -38,6 +38,7 @@ LAYERS = {
     "TopMetal2.pin": (134, 2),
     "TopMetal2.label": (134, 25),
     "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
     "HeatRes": (52, 0),
     "TEXT": (63, 0),
     "EXTBlock": (111, 0),

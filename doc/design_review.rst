@@ -13,10 +13,12 @@ Today the repository builds the rppd_array cell (the rppd common-centroid
 array with its guard ring) with its rmatch mismatch bench, the cmim_array cell
 (the cap_cmim common-centroid array with its dummy ring), the wien_core cell
 that wires the two arrays as the bridge, the ac bench that measures f0 on
-wien_core, the guard-ring check run by ``make check-rings``, the planted faults
-no_guard_ring and cap_half, and the wien_bridge signoff configuration. The
-drivers, the whole block, the sweep bench, the symbolic model, the Verilog-A
-model and the CACE runs are not built yet. The floorplan of the whole block is
+wien_core, the driver_pair cell (the two four-stage inverter chains) with its
+zout output impedance bench, the guard-ring check run by ``make check-rings``,
+the planted faults no_guard_ring, cap_half and driver_narrow, and the
+wien_bridge signoff configuration. The whole block, its delay, drive and power
+benches, the sweep bench, the symbolic model, the Verilog-A model and the CACE
+runs are not built yet. The floorplan of the whole block is
 in the design notes "Floorplan of the sensor bridge".
 
 First review

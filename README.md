@@ -19,8 +19,9 @@ environment in `.venv`.
 
 Other targets are `make build` (layouts and netlists only) and `make check-rings`
 (the guard-ring check on the built rppd array). The cells built so far are the
-resistor array rppd_array, the capacitor array cmim_array and the bridge core
-wien_core, and their design notes are in `doc/`.
+resistor array rppd_array, the capacitor array cmim_array, the bridge core
+wien_core and the bridge drivers driver_pair, and their design notes are in
+`doc/`.
 
 ## Tools
 

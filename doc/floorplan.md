@@ -38,7 +38,7 @@ The block comes to 82180 µm², 18 % below the limit of 100000 µm². "cavlet ar
 
 ## Drivers
 
-Each driver strip is 86.0 µm × 75.6 µm and must hold a four-stage chain whose last stage is 200 µm of nmos and 600 µm of pmos, in its own NWell and tap ring. With fingers 20 µm wide, the last stage is 10 nmos and 30 pmos fingers, two rows of roughly 15 µm and 45 µm by 20 µm, which leaves room for the three smaller stages and the rings. If the drivers need more height than the strip gives, the block may grow by up to 74 µm in height before it reaches the limit.
+Each driver strip is 86.0 µm × 75.6 µm and holds one four-stage chain in its own NWell and tap ring. The drawn chain is 32.86 µm × 70.85 µm, with fingers of 25 µm (nmos) and 37.5 µm (pmos) in the last stage, and its inner edge is 36 µm from the axis (see "Driver pair"). driver_pair adds a band 6 µm high under both chains for its VDD and VSS straps, which run under the resistor array from one chain to the other. That band is not yet in the block's height above. If the drivers need more height than the strip gives, the block may grow by up to 74 µm in height before it reaches the limit.
 
 The DP and DN pins of wien_core sit 33 µm either side of the axis, 4 µm below the top of the resistor array, inside the driver strips, where the driver outputs come up to them.
 
