@@ -24,8 +24,12 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder
+# and deletes them again, so each build gets a folder of its own. With a shared
+# /tmp, two builds that start together (as signoff's fault copies do) break each other.
 build/gds/%.gds: $(GENERATORS)
-	klayout -zz -rd cell=$* -rd output=$@ -r scripts/build_layout.py
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -rd cell=$* -rd output=$@ -r scripts/build_layout.py
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.sh
 	scripts/netlist.sh $* $@

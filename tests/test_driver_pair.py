@@ -30,9 +30,10 @@ layout.write(output)
 """
 
 
-def klayout(arguments):
+def klayout(arguments, scratch):
+    """Runs KLayout with the kit's PCells. The kit writes its modules into TMPDIR, so each run gets its own."""
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/{KIT_KLAYOUT}")
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/{KIT_KLAYOUT}", TMPDIR=str(scratch))
     done = subprocess.run(["klayout", "-zz", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr
@@ -42,8 +43,9 @@ def klayout(arguments):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """driver_pair drawn by the layout build, flattened, in a folder of its own."""
-    output = tmp_path_factory.mktemp("driver_pair") / "driver_pair.gds"
-    klayout(["-rd", "cell=driver_pair", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")])
+    folder = tmp_path_factory.mktemp("driver_pair")
+    output = folder / "driver_pair.gds"
+    klayout(["-rd", "cell=driver_pair", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")], folder)
     layout = db.Layout()
     layout.read(str(output))
     top = layout.cell("driver_pair")
@@ -98,7 +100,8 @@ def test_schematic_has_the_stage_sizes_of_the_layout(tmp_path):
 
 def test_each_device_draws_its_own_tap(tmp_path):
     output = tmp_path / "taps.gds"
-    printed = klayout(["-rd", f"root={ROOT}", "-rd", f"output={output}", "-r", str(write(tmp_path, TAP_SCRIPT))])
+    printed = klayout(["-rd", f"root={ROOT}", "-rd", f"output={output}", "-r", str(write(tmp_path, TAP_SCRIPT))],
+                      tmp_path)
     layout = db.Layout()
     layout.read(str(output))
     for kind, implant in (("nmos", "pSD"), ("pmos", "NWell")):

@@ -17,8 +17,11 @@ LENGTHS = re.compile(r"^wien_core: (\w+) ([\d.]+) um, (\w+) ([\d.]+) um of chann
 def built(tmp_path_factory):
     """wien_core drawn by the layout build into a folder of its own, with what the build printed."""
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    output = tmp_path_factory.mktemp("wien_core") / "wien_core.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    folder = tmp_path_factory.mktemp("wien_core")
+    output = folder / "wien_core.gds"
+    # the kit writes its PCell modules into TMPDIR, so this run gets its own
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                       TMPDIR=str(folder))
     done = subprocess.run(["klayout", "-zz", "-rd", "cell=wien_core", "-rd", f"output={output}",
                            "-r", str(ROOT / "scripts/build_layout.py")],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
