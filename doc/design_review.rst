@@ -84,12 +84,17 @@ First review
        must stay under 50 minutes.
      - Partly in place. ``make build`` builds without signing off, ``make
        test`` signs each configuration off once, and .ci/run prints each
-       check's time from report.json. With rppd_array, cmim_array and
-       wien_core built, .ci/run on a clean clone of 2cf15ad with an empty
-       HOME took 56 s on 8 cores and 69 s under ``taskset -c 0,1`` on 19
-       December 2026, of which the wien_bridge run's checks took 23 s and
-       43 s. The drivers and transient benches that the budget is about do
-       not exist yet, so the row stays open until the timing covers them.
+       check's time from report.json. The drivers use fingers of 25 µm
+       (nmos) and 37.5 µm (pmos), so driver_pair extracts to 68 devices with
+       parasitics "rc". One 2 µs transient of that netlist with 45 kΩ on each
+       output (``benches/load_transient.sp``, tt, one ngspice thread) took
+       3.0 s with a 1 ns step and 22.4 s with the step held to 0.1 ns. With
+       rppd_array, cmim_array, wien_core and driver_pair built, .ci/run on a
+       clean clone of 55325cb with an empty HOME took 82 s on 8 cores and
+       111 s under ``taskset -c 0,1`` on 19 December 2026, of which the
+       wien_bridge run's checks took 39 s and 91 s. The transient benches
+       that the budget is about do not exist yet, so the row stays open
+       until the timing covers them.
    * - DR4
      - medium
      - The area row judges the bounding box. A TopMetal1 track between MIM
