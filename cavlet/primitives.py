@@ -75,6 +75,8 @@ DRAIN_WIDTH = 0.45
 TAP_GAP = 0.6
 TAP_WIDTH = 0.6
 
+TGO_MARGIN = 0.62
+
 HV_MOS = {
     "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "min_width": 0.30, "min_length": 0.45},
     "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "min_width": 0.30, "min_length": 0.40},
@@ -184,6 +186,11 @@ def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_r
 
     if tap:
         mos.tap = _source_tap(cell, mos, source_reach)
+
+    # thick gate oxide over the gate bar and the tap as well as the channel (TGO.b, TGO.c)
+    right = mos.terminal_x(fingers) + 0.15
+    bottom = mos.tap[1] if tap else 0
+    box(cell, "ThickGateOx", -TGO_MARGIN, bottom - TGO_MARGIN, right + TGO_MARGIN, top + GATE_BAR[1] + TGO_MARGIN)
     return mos
 
 
