@@ -4,7 +4,7 @@ import pya
 
 from cavlet import primitives
 from cavlet.primitives import on_grid
-from cavlet.structures import box, cuts, pin, tap_ring, via1
+from cavlet.structures import box, contact_row, cuts, pin, tap_ring, via1
 from cavlet.technology import RULES, um
 
 # Stage sizes as (nmos width, nmos fingers, pmos width, pmos fingers), in um.
@@ -27,10 +27,10 @@ PLATE_GAP = 1.5
 TGO_MARGIN = 0.3
 
 
-def mirrored_box(shape, height):
-    """A box of a device drawn upside down, given the y of its mirror axis."""
+def upside_down(shape):
+    """A box of a device cell as it lies when the cell is placed mirrored about y = 0."""
     left, bottom, right, top = shape
-    return (left, height - top, right, height - bottom)
+    return (left, -top, right, -bottom)
 
 
 def moved(shape, dx, dy):
@@ -65,7 +65,9 @@ def chain(layout):
     # devices, left to right
     tie_x = []
     devices = []
-    x = RING + WELL_SPACE + 0.08 + WELL_SPACE + 0.03 + RING + 0.9
+    # from the p+ ring's inner edge past the well edge and the n+ ring to the first gate tie
+    side = RING + WELL_SPACE + 0.08 + WELL_SPACE + 0.03 + RING
+    x = side + 0.9
     for nmos_width, nmos_fingers, pmos_width, pmos_fingers in STAGES:
         tie_x.append(x)
         left = x + TIE_SPACE
@@ -87,15 +89,14 @@ def chain(layout):
         cell.insert(pya.CellInstArray(nmos.cell.cell_index(), pya.Trans(pya.Trans.M0, um(nmos_x), um(nmos_y))))
         devices.append((left, pmos, pmos_y, nmos_x, nmos, nmos_y))
         x = left + pmos.terminal_x(pmos_fingers) + 0.15 + 1.0
-    inner_right = x + 0.9 + RING + WELL_SPACE + 0.08 + WELL_SPACE + 0.03
-    width = inner_right + RING
+    width = x + 0.9 + side
 
     # gate ties and output buses
     band_bottom = pmos_top + 0.35
     band_top = nmos_bottom - 0.35
     for index, (left, pmos, pmos_y, nmos_x, nmos, nmos_y) in enumerate(devices):
         pgate = moved(pmos.gate, left, pmos_y)
-        ngate = moved(mirrored_box(nmos.gate, 0), nmos_x, nmos_y)
+        ngate = moved(upside_down(nmos.gate), nmos_x, nmos_y)
         tie = tie_x[index]
         for gate in (pgate, ngate):
             middle = (gate[1] + gate[3]) / 2
@@ -112,7 +113,7 @@ def chain(layout):
     well_right = width - well_left
     box(cell, "NWell", well_left, well_bottom, well_right, well_top)
     nring = (well_left + WELL_SPACE + 0.03, nring_bottom, well_right - WELL_SPACE - 0.03, nring_top + RING)
-    _n_ring(cell, *nring)
+    tap_ring(cell, nring[0] + RING, nring[1] + RING, nring[2] - RING, nring[3] - RING, width=RING, implant=None)
     tap_ring(cell, RING, RING, width - RING, ring_top - RING, width=RING)
     _p_strip(cell, RING, pstrip_bottom, width - RING, pstrip_bottom + RING)
     box(cell, "ThickGateOx", -TGO_MARGIN, -TGO_MARGIN, width + TGO_MARGIN, ring_top + TGO_MARGIN)
@@ -131,7 +132,7 @@ def chain(layout):
         box(cell, "Metal3", left, -STRAP_HEIGHT, right, ring_top)
     for _, _, _, nmos_x, nmos, nmos_y in devices:
         for strap in nmos.sources:
-            low, _, high, _ = moved(mirrored_box(strap, 0), nmos_x, nmos_y)
+            low, _, high, _ = moved(upside_down(strap), nmos_x, nmos_y)
             x = (low + high) / 2
             if abs(x - half) < PLATE_GAP / 2 + 0.2:
                 continue
@@ -144,34 +145,12 @@ def chain(layout):
     return cell, points
 
 
-def _n_ring(cell, left, bottom, right, top):
-    """A closed n+ well-tap ring whose outer edge is the given box."""
-    inner = (left + RING, bottom + RING, right - RING, top - RING)
-    sides = [(left, bottom, right, inner[1]), (left, inner[3], right, top),
-             (left, inner[1], inner[0], inner[3]), (inner[2], inner[1], right, inner[3])]
-    for side in sides:
-        box(cell, "Activ", *side)
-        box(cell, "Metal1", *side)
-    _contacts(cell, sides)
-
-
 def _p_strip(cell, left, bottom, right, top):
     """A p+ substrate tap strip, joined at both ends to the p+ ring."""
     box(cell, "Activ", left, bottom, right, top)
     box(cell, "Metal1", left, bottom, right, top)
     box(cell, "pSD", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
-    _contacts(cell, [(left + 0.2, bottom, right - 0.2, top)])
-
-
-def _contacts(cell, sides):
-    pitch = RULES["Cnt.a"] + RULES["Cnt.b"] + 0.02
-    for left, bottom, right, top in sides:
-        along_x = right - left >= top - bottom
-        span = (right - left) if along_x else (top - bottom)
-        count = max(int((span - 0.4) / pitch) + 1, 1)
-        columns, rows = (count, 1) if along_x else (1, count)
-        cuts(cell, "Cont", on_grid((left + right) / 2), on_grid((bottom + top) / 2), columns, rows,
-             RULES["Cnt.a"], pitch - RULES["Cnt.a"])
+    contact_row(cell, left + 0.4, right - 0.4, (bottom + top) / 2, RULES["Cnt.a"] + RULES["Cnt.b"] + 0.02, along_x=True)
 
 
 def build(layout):

@@ -78,8 +78,11 @@ def pins_of(cell):
     return found
 
 
-def tap_ring(cell, left, bottom, right, top, width=0.6):
-    """A closed p+ substrate ring whose inner edge is the given box, with contacts and Metal1.
+def tap_ring(cell, left, bottom, right, top, width=0.6, implant="pSD"):
+    """A closed tap ring whose inner edge is the given box, with contacts and Metal1.
+
+    With implant "pSD" it is a p+ substrate ring. With None it is an n+ well tap,
+    which the caller places inside an NWell.
 
     Returns the outer box in um.
     """
@@ -96,21 +99,23 @@ def tap_ring(cell, left, bottom, right, top, width=0.6):
 
     # pSD over the Activ, by more than pSD.c1 on both edges
     margin = 0.1
-    for side in sides:
-        grown = (side[0] - margin, side[1] - margin, side[2] + margin, side[3] + margin)
-        box(cell, "pSD", *grown)
+    if implant:
+        for side in sides:
+            grown = (side[0] - margin, side[1] - margin, side[2] + margin, side[3] + margin)
+            box(cell, implant, *grown)
 
     # contact rows along the middle of each side
     pitch = RULES["Cnt.a"] + RULES["Cnt.b"] + 0.02
     middle = width / 2
-    _contact_row(cell, outer[0] + middle, outer[2] - middle, outer[1] + middle, pitch, along_x=True)
-    _contact_row(cell, outer[0] + middle, outer[2] - middle, outer[3] - middle, pitch, along_x=True)
-    _contact_row(cell, outer[1] + width + pitch, outer[3] - width - pitch, outer[0] + middle, pitch, along_x=False)
-    _contact_row(cell, outer[1] + width + pitch, outer[3] - width - pitch, outer[2] - middle, pitch, along_x=False)
+    contact_row(cell, outer[0] + middle, outer[2] - middle, outer[1] + middle, pitch, along_x=True)
+    contact_row(cell, outer[0] + middle, outer[2] - middle, outer[3] - middle, pitch, along_x=True)
+    contact_row(cell, outer[1] + width + pitch, outer[3] - width - pitch, outer[0] + middle, pitch, along_x=False)
+    contact_row(cell, outer[1] + width + pitch, outer[3] - width - pitch, outer[2] - middle, pitch, along_x=False)
     return outer
 
 
-def _contact_row(cell, start, end, across, pitch, along_x):
+def contact_row(cell, start, end, across, pitch, along_x):
+    """Contacts from start to end along one axis, centred in the span, at across on the other."""
     count = int((end - start) / pitch) + 1
     used = (count - 1) * pitch
     first = start + ((end - start) - used) / 2

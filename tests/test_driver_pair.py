@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,9 +8,9 @@ import pytest
 from cavlet import primitives
 from cavlet.driver_pair import BLOCK_WIDTH, STAGES
 from cavlet.technology import LAYERS
+from conftest import run_klayout
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_KLAYOUT = "ihp-sg13g2/libs.tech/klayout"
 DRAWN = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "NWell", "pSD"]
 
 # one hv_mos drawn with its tap, for the tap test
@@ -30,22 +29,12 @@ layout.write(output)
 """
 
 
-def klayout(arguments, scratch):
-    """Runs KLayout with the kit's PCells. The kit writes its modules into TMPDIR, so each run gets its own."""
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/{KIT_KLAYOUT}", TMPDIR=str(scratch))
-    done = subprocess.run(["klayout", "-zz", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stderr
-    return done.stdout
-
-
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """driver_pair drawn by the layout build, flattened, in a folder of its own."""
     folder = tmp_path_factory.mktemp("driver_pair")
     output = folder / "driver_pair.gds"
-    klayout(["-rd", "cell=driver_pair", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")], folder)
+    run_klayout(["-rd", "cell=driver_pair", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")], folder)
     layout = db.Layout()
     layout.read(str(output))
     top = layout.cell("driver_pair")
@@ -100,7 +89,7 @@ def test_schematic_has_the_stage_sizes_of_the_layout(tmp_path):
 
 def test_each_device_draws_its_own_tap(tmp_path):
     output = tmp_path / "taps.gds"
-    printed = klayout(["-rd", f"root={ROOT}", "-rd", f"output={output}", "-r", str(write(tmp_path, TAP_SCRIPT))],
+    printed = run_klayout(["-rd", f"root={ROOT}", "-rd", f"output={output}", "-r", str(write(tmp_path, TAP_SCRIPT))],
                       tmp_path)
     layout = db.Layout()
     layout.read(str(output))

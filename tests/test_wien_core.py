@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,6 +7,7 @@ import pytest
 
 from cavlet.technology import LAYERS
 from cavlet.wien_core import PAIRS, TERMINALS, Router
+from conftest import run_klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 LENGTHS = re.compile(r"^wien_core: (\w+) ([\d.]+) um, (\w+) ([\d.]+) um of channel wire$", re.MULTILINE)
@@ -16,17 +16,11 @@ LENGTHS = re.compile(r"^wien_core: (\w+) ([\d.]+) um, (\w+) ([\d.]+) um of chann
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """wien_core drawn by the layout build into a folder of its own, with what the build printed."""
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     folder = tmp_path_factory.mktemp("wien_core")
     output = folder / "wien_core.gds"
-    # the kit writes its PCell modules into TMPDIR, so this run gets its own
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
-                       TMPDIR=str(folder))
-    done = subprocess.run(["klayout", "-zz", "-rd", "cell=wien_core", "-rd", f"output={output}",
-                           "-r", str(ROOT / "scripts/build_layout.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stderr
-    return output, done.stdout
+    printed = run_klayout(["-rd", "cell=wien_core", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")],
+                          folder)
+    return output, printed
 
 
 def test_both_halves_get_the_same_channel_wire(built):

@@ -1,0 +1,20 @@
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_klayout(arguments, scratch):
+    """KLayout in batch mode with the kit's PCells, returning what it printed.
+
+    The kit writes its preprocessed PCell modules into TMPDIR and deletes them,
+    so each run gets the scratch folder as its own.
+    """
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                       TMPDIR=str(scratch))
+    done = subprocess.run(["klayout", "-zz", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
