@@ -57,7 +57,7 @@ All figures below come from `signoff run signoff/wien_bridge.toml -v` with signo
 | item | result |
 |---|---|
 | DRC, LVS, PEX of driver_pair | pass, 16 devices after parallel fingers are merged |
-| extracted devices | 68, with 641 resistors and 96 capacitors (parasitics = "rc") |
+| extracted devices | 68, with 640 resistors and 96 capacitors (parasitics = "rc") |
 | wiring capacitance | 899.9 fF |
 | bounding box | 226.16 µm × 76.85 µm |
 
