@@ -1,4 +1,4 @@
-"""ac: zero-phase frequency of the bridge core wien_core."""
+"""ac: zero-phase frequency of the bridge core wien_core, and its phase at f_drive against the bridge model."""
 
 import cmath
 import math
@@ -9,12 +9,22 @@ import subprocess
 import sys
 from pathlib import Path
 
+# The model solves a few hundred nodes at a time, where BLAS threads only cost time, and
+# signoff runs one bench per core. numpy reads these when it is first imported.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+from cavlet.bridge_model import Bridge, ModelError  # noqa: E402
+from cavlet.spice import SpiceError, wrdata_table  # noqa: E402
+
 LOW_HZ = 100e3
 HIGH_HZ = 3e6
 POINTS_PER_DECADE = 400
+DRIVE_HZ = 500e3
 PORTS = ["DP", "DN", "OUTP", "OUTN", "VSS"]
-VARIABLES = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"]
+VARIABLES = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"]
 DATA = "ac.data"
+DRIVE_DATA = "drive.data"
 
 ERROR = re.compile(r"error|fatal|abort|unable to|can't|cannot|couldn't|could not|not found|undefined|"
                    r"too (few|many)|singular|no such|iteration limit|timestep too small", re.IGNORECASE)
@@ -42,10 +52,14 @@ def settings(environment):
         raise BenchError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
     if not vdd > 0:
         raise BenchError(f"SIGNOFF_VDD must be positive, not {vdd}")
+    try:
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {environment['SIGNOFF_TEMP']!r}") from None
     init = Path(environment["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     if not init.is_file():
         raise BenchError(f"{init}: no such file, so ngspice can't load the kit's device models")
-    return folder, header, netlist, vdd, init
+    return folder, header, netlist, vdd, temperature, init
 
 
 def check_ports(netlist):
@@ -82,6 +96,9 @@ set numdgt=12
 ac dec {POINTS_PER_DECADE} {LOW_HZ:g} {HIGH_HZ:g}
 let ratio = (i(voutp) - i(voutn)) / (v(dp) - v(dn))
 wrdata {DATA} real(ratio) imag(ratio)
+ac lin 1 {DRIVE_HZ:g} {DRIVE_HZ:g}
+let ratio = (i(voutp) - i(voutn)) / (v(dp) - v(dn))
+wrdata {DRIVE_DATA} real(ratio) imag(ratio)
 .endc
 .end
 """)
@@ -91,7 +108,8 @@ wrdata {DATA} real(ratio) imag(ratio)
 def run_ngspice(deck, init):
     folder = deck.parent
     log = folder / "ac.log"
-    (folder / DATA).unlink(missing_ok=True)
+    for name in (DATA, DRIVE_DATA):
+        (folder / name).unlink(missing_ok=True)
 
     # ngspice takes the .spiceinit in its working folder ahead of the one that signoff
     # offers through SPICE_USERINIT_DIR, so this copy is the one in force.
@@ -114,27 +132,24 @@ def run_ngspice(deck, init):
         raise BenchError(f"ngspice failed: {errors[0]} (see {log})")
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with code {done.returncode} (see {log})")
-    if not (folder / DATA).is_file():
-        raise BenchError(f"ngspice wrote no {DATA} (see {log})")
-    return (folder / DATA).read_text(errors="replace")
+    for name in (DATA, DRIVE_DATA):
+        if not (folder / name).is_file():
+            raise BenchError(f"ngspice wrote no {name} (see {log})")
+    return (folder / DATA).read_text(errors="replace"), (folder / DRIVE_DATA).read_text(errors="replace")
+
+
+def read_table(text, name):
+    """(frequency, output current over drive) pairs from the table that wrdata writes."""
+    try:
+        rows = wrdata_table(text, ["frequency", "real(ratio)", "imag(ratio)"], name)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    return [(frequency, complex(real, imaginary)) for frequency, real, imaginary in rows]
 
 
 def read_sweep(text):
-    """The sweep as (frequency, output current over drive) pairs, from the table that wrdata writes."""
-    lines = text.splitlines()
-    if not lines or lines[0].split() != ["frequency", "real(ratio)", "imag(ratio)"]:
-        raise BenchError(f"{DATA}: the table has no heading of frequency, real(ratio) and imag(ratio)")
-
-    sweep = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            frequency, real, imaginary = map(float, line.split())
-        except ValueError:
-            raise BenchError(f"{DATA} line {number}: expected three numbers, found {line[:80]!r}") from None
-        if not all(map(math.isfinite, (frequency, real, imaginary))):
-            raise BenchError(f"{DATA} line {number}: not a finite number in {line[:80]!r}")
-        sweep.append((frequency, complex(real, imaginary)))
-
+    """The sweep from 100 kHz to 3 MHz."""
+    sweep = read_table(text, DATA)
     if len(sweep) < 2:
         raise BenchError(f"{DATA}: {len(sweep)} points, too few for a sweep")
     if any(later <= earlier for (earlier, _), (later, _) in zip(sweep, sweep[1:])):
@@ -183,18 +198,46 @@ def zero_phase_frequency(sweep):
     return crossings[0]
 
 
+def read_drive(text):
+    """The output current over drive at f_drive alone."""
+    table = read_table(text, DRIVE_DATA)
+    if len(table) != 1 or abs(table[0][0] / DRIVE_HZ - 1) > 1e-9:
+        raise BenchError(f"{DRIVE_DATA}: expected one point at {DRIVE_HZ / 1e3:g} kHz, found {len(table)}")
+    return table[0][1]
+
+
+def model_phase(netlist, header, temperature):
+    """The bridge model's phase at f_drive, at the corner that the header includes."""
+    try:
+        bridge = Bridge(netlist, header)
+    except ModelError as error:
+        raise BenchError(f"bridge model: {error}") from None
+    if bridge.kit.temperature is not None and bridge.kit.temperature != temperature:
+        raise BenchError(f"the header sets .temp {bridge.kit.temperature:g} but SIGNOFF_TEMP is {temperature:g}")
+    try:
+        return bridge.phase_degrees(DRIVE_HZ, temperature)
+    except ModelError as error:
+        raise BenchError(f"bridge model: {error}") from None
+
+
 def main():
     try:
-        folder, header, netlist, vdd, init = settings(os.environ)
+        folder, header, netlist, vdd, temperature, init = settings(os.environ)
         check_ports(netlist)
         deck = write_deck(folder, header, netlist, vdd)
-        sweep = read_sweep(run_ngspice(deck, init))
-        frequency = zero_phase_frequency(sweep)
+        sweep_text, drive_text = run_ngspice(deck, init)
+        frequency = zero_phase_frequency(read_sweep(sweep_text))
+        simulated = phase_degrees(read_drive(drive_text))
+        modelled = model_phase(netlist, header, temperature)
     except BenchError as error:
         print(f"ac: {error}", file=sys.stderr)
         return 1
 
+    # The row judges the size of the error, and the two phases show its sign.
     print(f"f0_khz = {frequency / 1e3:.3f}")
+    print(f"phase_deg = {simulated:.6f}")
+    print(f"model_phase_deg = {modelled:.6f}")
+    print(f"model_error_deg = {abs(simulated - modelled):.6f}")
     return 0
 
 

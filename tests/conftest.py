@@ -2,6 +2,11 @@ import os
 import subprocess
 from pathlib import Path
 
+# One thread for the bridge model's solves, as for every simulation. numpy reads
+# these when it is first imported, which is after this file.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
 ROOT = Path(__file__).resolve().parents[1]
 
 

@@ -72,7 +72,7 @@ def capacitance_for(frequency, resistance=32e3):
     return 1 / (2 * math.pi * resistance * frequency)
 
 
-def run_bench(folder, netlist, corner="tt", drop=()):
+def run_bench(folder, netlist, corner="tt", drop=(), header_text=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
     if netlist is not None:
@@ -84,8 +84,10 @@ def run_bench(folder, netlist, corner="tt", drop=()):
                        SIGNOFF_VDD=str(setting["vdd"]), SIGNOFF_TEMP=str(setting["temp"]), SIGNOFF_SEED="")
     for name in drop:
         environment.pop(name)
-    # signoff runs the bench with the plain python3, outside the virtual environment
-    return subprocess.run(["python3", str(BENCH.relative_to(ROOT))], cwd=ROOT, env=environment,
+    if header_text is not None:
+        (folder / "header.spice").write_text(header_text)
+    # signoff runs the bench with the project's virtual environment, as the tests run
+    return subprocess.run([sys.executable, str(BENCH.relative_to(ROOT))], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
@@ -96,13 +98,14 @@ def figures(done):
 
 def f0_khz(done):
     assert done.returncode == 0, done.stderr
-    assert set(figures(done)) == {"f0_khz"}
+    assert set(figures(done)) == {"f0_khz", "phase_deg", "model_phase_deg", "model_error_deg"}
     return figures(done)["f0_khz"]
 
 
 def assert_fails(done, message):
     assert done.returncode != 0
     assert "f0_khz" not in done.stdout
+    assert "model_error_deg" not in done.stdout
     assert message in done.stderr, done.stderr
 
 
@@ -128,20 +131,41 @@ def test_ideal_bridge_gives_one_over_two_pi_rc(tmp_path, resistance, capacitance
     assert f0_khz(done) == pytest.approx(expected, rel=5e-4, abs=0.01)
 
 
+def test_ideal_bridge_phase_at_f_drive(tmp_path):
+    """By hand, an ideal half has a phase of atan((1 − x²) / 3x) with x = f/f0, here at 500 kHz."""
+    done = run_bench(tmp_path, ideal_core(32e3, 10e-12))
+    ratio = 500e3 * 2 * math.pi * 32e3 * 10e-12
+    expected = math.degrees(math.atan((1 - ratio ** 2) / (3 * ratio)))
+    assert figures(done)["phase_deg"] == pytest.approx(expected, abs=2e-6)
+    assert figures(done)["model_phase_deg"] == pytest.approx(expected, abs=1e-6)
+    assert figures(done)["model_error_deg"] < 2e-6
+
+
 # kit devices
 
 @pytest.fixture(scope="module")
-def kit_f0(tmp_path_factory):
+def kit_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("kit")
-    return {corner: f0_khz(run_bench(folder / corner, kit_core(), corner)) for corner in CORNERS}
+    return {corner: run_bench(folder / corner, kit_core(), corner) for corner in CORNERS}
 
 
-def test_kit_bridge_at_typical(kit_f0):
-    assert kit_f0["tt"] == pytest.approx(497, rel=0.03)
+def test_kit_bridge_at_typical(kit_runs):
+    assert f0_khz(kit_runs["tt"]) == pytest.approx(497, rel=0.03)
 
 
-def test_kit_bridge_moves_the_expected_way_at_the_corners(kit_f0):
-    assert kit_f0["ss"] < kit_f0["tt"] < kit_f0["ff"]
+def test_kit_bridge_moves_the_expected_way_at_the_corners(kit_runs):
+    assert f0_khz(kit_runs["ss"]) < f0_khz(kit_runs["tt"]) < f0_khz(kit_runs["ff"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_kit_bridge_agrees_with_the_model(kit_runs, corner):
+    assert f0_khz(kit_runs[corner]) > 0
+    assert figures(kit_runs[corner])["model_error_deg"] < 0.001
+
+
+def test_kit_bridge_phase_sign_at_the_corners(kit_runs):
+    """Slow corners raise R and C, so f0 falls below 500 kHz and the phase there is negative."""
+    assert figures(kit_runs["ss"])["phase_deg"] < 0 < figures(kit_runs["ff"])["phase_deg"]
 
 
 # ends of the search range
@@ -178,6 +202,17 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_variable_fails(tmp_path):
     done = run_bench(tmp_path, ideal_core(32e3, 10e-12), drop=["SIGNOFF_VDD"])
     assert_fails(done, "SIGNOFF_VDD not set")
+
+
+def test_temperature_that_disagrees_with_the_header_fails(tmp_path):
+    done = run_bench(tmp_path, ideal_core(32e3, 10e-12), header_text=header("tt").replace(".temp 27", ".temp 85"))
+    assert_fails(done, "the header sets .temp 85 but SIGNOFF_TEMP is 27")
+
+
+def test_device_that_the_model_cannot_read_fails(tmp_path):
+    netlist = ideal_core(32e3, 10e-12).replace(".ends", "rextra DP VSS 1meg tc1=1e-3\n.ends")
+    done = run_bench(tmp_path, netlist)
+    assert_fails(done, "bridge model:")
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -224,8 +259,8 @@ def test_finder_rejects_two_crossings():
         ac.zero_phase_frequency(sweep)
 
 
-def test_bench_uses_the_standard_library_only():
+def test_bench_uses_the_standard_library_and_cavlet_only():
     tree = ast.parse(BENCH.read_text())
     imported = {alias.name.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
     imported |= {node.module.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
-    assert imported <= sys.stdlib_module_names
+    assert imported <= sys.stdlib_module_names | {"cavlet"}
