@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check-rings pending
+.PHONY: all build test check-rings pending plot
 
 all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
@@ -33,6 +33,11 @@ build/gds/%.gds: $(GENERATORS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.sh
 	scripts/netlist.sh $* $@
+
+# The phase plot of doc/bridge_model.md, from a fresh sweep at every corner
+plot: build $(VENV)/installed
+	$(SIGNOFF) sim signoff/wien_bridge.toml sweep
+	$(PYTHON) scripts/plot_sweep.py build/signoff/wien_bridge.sim.sweep/spec/sweep doc/sweep_phase.png
 
 check-rings: build/gds/rppd_array.gds $(VENV)/installed
 	$(PYTHON) -m cavlet.checks.rings build/gds/rppd_array.gds rppd_array
