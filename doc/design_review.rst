@@ -5,21 +5,22 @@ This table follows the findings of "Design review of the architecture" into
 the repository. Each row gives the case that broke the plan, the fix that the
 plan "cavlet architecture" now carries, the test or run that will cover it,
 and where that test stands here. The figures in the failing cases are the
-review's own. Only the case of DR8 has been run here, and its status gives
-the figures measured on our layout, which has more parasitic capacitance than
-the review assumed.
+review's own. Where a status gives figures, they were measured here on our
+layout, which has more parasitic capacitance than the review assumed.
 
 Today the repository builds the rppd_array cell (the rppd common-centroid
 array with its guard ring) with its rmatch mismatch bench, the cmim_array cell
 (the cap_cmim common-centroid array with its dummy ring), the wien_core cell
 that wires the two arrays as the bridge, the ac bench that measures f0 on
-wien_core, the driver_pair cell (the two four-stage inverter chains) with its
-zout output impedance bench, the guard-ring check run by ``make check-rings``,
-the planted faults no_guard_ring, cap_half and driver_narrow, and the
+wien_core and prints its phase against the bridge model, the bridge model
+itself, the sweep bench with its fit, the driver_pair cell (the two
+four-stage inverter chains) with its zout output impedance bench, the
+guard-ring check run by ``make check-rings``, the planted faults
+no_guard_ring, cap_half, driver_narrow and stuck_temperature, and the
 wien_bridge signoff configuration. The whole block, its delay, drive and power
-benches, the sweep bench, the symbolic model, the Verilog-A model and the CACE
-runs are not built yet. The floorplan of the whole block is
-in the design notes "Floorplan of the sensor bridge".
+benches, the Verilog-A model and the CACE runs are not built yet. The
+floorplan of the whole block is in the design notes "Floorplan of the sensor
+bridge", and the model and sweep in "Bridge model and temperature sweep".
 
 First review
 ------------
@@ -50,8 +51,14 @@ First review
        tt, ss and ff and at −40, 27 and 85 C within 0.01 %, one bridge half
        within 0.01 degrees, and a case without the end capacitance that must
        fail near 0.22 degrees. Then ac.model_error_deg at every corner.
-     - Not built yet. The symbolic model and the ac bench do not exist. The
-       model tests above and the model_error row will cover it.
+     - Covered. ``tests/test_bridge_model.py`` holds the model within 0.01 %
+       of ngspice on one rppd unit (postsim 0 and 1) and one cap_cmim unit at
+       tt, ss and ff and at −40, 27 and 85 C, and within 0.0002 degrees on a
+       bridge half at tt, ss and ff. Without the end capacitance the half
+       misses by 0.224 degrees, past the 0.1 degrees that the test asks. On
+       the extracted wien_core, model_error_deg is 0.000202 at tt, 0.000184
+       at ss and 0.000221 at ff against 0.05 (signoff run of 19 December
+       2026).
    * - DR2
      - high
      - The drivers delay the drive by about 570 ps at tt, a lag of
@@ -122,10 +129,10 @@ First review
      - ac is one command bench. It writes its AC deck around
        $SIGNOFF_NETLIST, runs it and prints both f0_khz and model_error_deg.
      - ``signoff sim`` of bench ac at ss prints both figures.
-     - Partly covered. ac is one command bench that writes its AC deck
-       around $SIGNOFF_NETLIST and prints f0_khz. model_error_deg comes
-       with the symbolic model, so ``signoff sim`` of ac at ss prints only
-       f0 so far.
+     - Covered. ac is one command bench that writes its AC deck around
+       $SIGNOFF_NETLIST and prints f0_khz, phase_deg, model_phase_deg and
+       model_error_deg. ``signoff sim signoff/wien_bridge.toml ac`` at ss
+       gave f0 387.06 kHz at 85 C and model_error_deg 0.000184.
    * - DR6
      - high, later release
      - In an rhigh bridge the sheet spreads by ±25 % over the corners and
@@ -138,8 +145,8 @@ First review
      - A hand calculation from the corner parameters and AC runs at
        (wcs, −40 C) and (bcs, 85 C) when the variant is planned.
      - Partly covered for the rppd bridge. The f0 row runs at −40, 27 and
-       85 C at every corner and gives 389.4 to 585.8 kHz on the extracted
-       wien_core. The rhigh variant is later work, and the hand calculation
+       85 C at every corner and gives 387.1 to 581.5 kHz on wien_core
+       extracted with wire resistance. The rhigh variant is later work, and the hand calculation
        and AC runs for it wait until it is planned.
    * - DR7
      - medium
@@ -151,8 +158,13 @@ First review
        (about 0.77 degrees from −40 to 85 C at tt).
      - A planted patch that pins the sweep deck to one temperature must fail
        the span row.
-     - Not built yet. There is no sweep bench, span row or pinned-temperature
-       patch. That patch against the span row will cover it.
+     - Covered. The sweep deck resets and then sets the temperature at each
+       of its 14 points, and prints the phase at each. In ngspice 45 a reset
+       returns to the netlist's ``.temp``, which is 27 C only at tt. The own
+       row span asks for at least 0.6 degrees and got 0.782 to 0.789. The
+       planted fault stuck_temperature drops the temperature setting, every
+       point then gives the same phase, and the span row caught it with
+       0 degrees (signoff run of 19 December 2026).
    * - DR8
      - medium
      - With half the capacitor array (the cap_half fault) f0 moves to
@@ -164,7 +176,9 @@ First review
      - Covered. The ac bench searches from 100 kHz to 3 MHz. The cap_half
        fault gave 928.2 kHz at tt and 27 C, 764.5 kHz at ss and 85 C and
        1146.0 kHz at ff and −40 C, all numbers and all above 700 kHz, and
-       spec:f0 caught it (signoff run of 19 December 2026).
+       spec:f0 caught it (signoff run of 19 December 2026). With the core
+       extracted with wire resistance the fault gives 922.7, 760.5 and
+       1138.5 kHz, and it is still caught.
    * - DR9
      - low
      - Each resistor of 8 units has 16 contact heads at −950 ppm/K, which
@@ -175,8 +189,12 @@ First review
        give up to 6.45 mdeg/K.
      - The sweep bench at tt against a hand value from one unit's resistance
        at −40 and 85 C.
-     - Not built yet. The rppd_array is built, but the bridge core and the
-       sweep bench are not. The sweep bench at tt will cover it.
+     - Covered. From one unit's resistance at −40 and 85 C by the kit's
+       expressions, TC1 is 157.9 ppm/K, and −(2/3)·TC1 with the capacitor's
+       3.6 ppm/K is 6.17 mdeg/K. The sweep gives 6.18 mdeg/K on the schematic
+       and 6.32 on the extracted core, whose parasitics raise dφ/d(ln R)
+       from 2/3 to 0.680 rad. Every corner meets the floor of 6.0
+       (6.30 to 6.36 mdeg/K).
 
 Second review
 -------------
@@ -234,3 +252,74 @@ must keep". The ROM is not built yet, so all three wait on the pending list.
        gives its unit, scale, sign format and 4-bit word order.
      - A test decodes the contents file by the datasheet's format.
      - Not built yet, on the pending list.
+
+Review of the model, whole-block, delay and primitives work
+-----------------------------------------------------------
+
+These findings come from "Design review of the architecture", section
+"Review of the model, whole-block, delay and primitives work", which read the
+next four pieces of work before they were filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 24 22 22 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - DR10
+     - high
+     - The model as first planned widened rppd by 6 nm and gave cap_cmim no
+       TC. The kit widens rppd twice, 6 nm in the subcircuit and xw = 6 nm in
+       the card, so a 2 µm × 30.6 µm unit simulates 0.30 % below the model,
+       and cap_cmim has TC1 = 3.6 ppm/K and TC2 = 2 ppb/K². One half at tt
+       then missed by 0.113 degrees against the 0.05 degree row.
+     - The model reads every constant from the run's model files: the body
+       on w + 12 nm, the heads, the end capacitance, the postsim terms and
+       cap_cmim with its TC.
+     - The unit tests within 0.01 % at tt, ss and ff and at −40, 27 and
+       85 C, and model_error at every corner.
+     - Covered. The model parses the header's model files and corner
+       sections and evaluates the kit's own expressions with sympy. The unit
+       tests and model_error are as under DR1.
+   * - DR11
+     - high
+     - The summed phase mixed two extractions, the sweep on wien_core with
+       "c" and the drive lag on wien_bridge with "rc". In an rc netlist
+       signoff sets postsim = 1 on each rppd, which moves one half at tt from
+       −0.3268 to −0.2556 degrees, so a 5 mdeg check would rest on strap
+       resistance that nothing sets.
+     - wien_core is extracted with "rc" like the block. If Magic's rc fails
+       on the core, a 'tool:' row says so and the summed-phase row stays
+       unmet.
+     - The summed-phase row within 5 mdeg on the rc netlists.
+     - Partly covered. wien_core is extracted with "rc", and Magic's
+       resistance extraction ran on it: f0 at tt and 27 C went from
+       473.5 kHz to 470.4 kHz. The summed-phase row waits for the whole block
+       and its drive bench.
+   * - DR12
+     - medium
+     - The drive lag drifts by about 0.17 mdeg/K. A drive deck whose
+       temperature loop stuck at 27 C would print a drift of 0, and trim and
+       Verilog-A would then carry 1.8 K at −40 C.
+     - The summed-phase row runs at −40, 27 and 85 C with at = {temp = [...]},
+       so signoff sets each temperature, and one code forms the sum for the
+       trim and the Verilog-A model.
+     - A planted patch that pins the drive deck to 27 C must fail the
+       summed-phase row.
+     - Not built yet. There is no drive bench, summed-phase row or planted
+       patch.
+   * - DR13
+     - low
+     - The kit narrows rhigh twice, by 40 nm in the subcircuit and by
+       xw = −40 nm in the card, and the PCell once. A 0.5 µm × 10 µm rhigh
+       then simulates at 32701 Ω against a PCell value of 29885 Ω, 9.42 %
+       off against the 10 % row.
+     - The narrow case stays in the list, and the hand check and expected
+       value use w − 80 nm.
+     - The unit_rhigh bench on the narrow straight and bent cases.
+     - Not built yet. The rhigh primitive and the primitive cases are not
+       built.

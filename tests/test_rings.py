@@ -159,3 +159,28 @@ def test_command_line(tmp_path):
     )
     assert result.returncode == 1
     assert result.stdout == "rppd_array: no closed guard ring\n"
+
+
+@pytest.mark.xfail(strict=True, reason="miss:rings_metal1_off_tap in signoff/pending, the check counts only "
+                                       "the Metal1 that lies on the tap")
+def test_metal_closed_beside_the_tap_counts(tmp_path, capsys):
+    """A closed tap ring whose Metal1 leaves the tap along its top side and closes above it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("rppd_array")
+    draw(layout, cell, "PolyRes", [BODY])
+    inner = BODY.enlarged(CLEARANCE, CLEARANCE)
+    active = frame(inner, WIDTH)
+    draw(layout, cell, "Activ", active)
+    draw(layout, cell, "pSD", frame(inner.enlarged(-30, -30), WIDTH + 60))
+    bottom = inner.bottom - WIDTH + 100
+    draw(layout, cell, "Cont", [db.Box(x, bottom, x + 160, bottom + 160) for x in range(inner.left, inner.right - 160, 340)])
+
+    # Metal1 on three sides of the tap, and a bar above the top side joined at both corners
+    outer = inner.enlarged(WIDTH, WIDTH)
+    bar = db.Box(outer.left, outer.top + 500, outer.right, outer.top + 500 + WIDTH)
+    corners = [db.Box(outer.left, inner.top, inner.left, bar.top), db.Box(inner.right, inner.top, outer.right, bar.top)]
+    draw(layout, cell, "Metal1", [active[0], active[2], active[3], bar] + corners)
+
+    assert main([write(tmp_path, layout), "rppd_array"]) == 0
+    assert capsys.readouterr().out == "rppd_array: 1 closed guard ring\n"

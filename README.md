@@ -17,11 +17,14 @@ environment in `.venv`.
 | `make` | builds every layout and netlist into `build/`, then runs `signoff run signoff/wien_bridge.toml` |
 | `make test` | builds, runs pytest, runs `signoff run` once on every configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets are `make build` (layouts and netlists only) and `make check-rings`
-(the guard-ring check on the built rppd array). The cells built so far are the
-resistor array rppd_array, the capacitor array cmim_array, the bridge core
-wien_core and the bridge drivers driver_pair, and their design notes are in
-`doc/`.
+Other targets are `make build` (layouts and netlists only), `make check-rings`
+(the guard-ring check on the built rppd array) and `make plot` (the sweep at
+every corner and the phase plot of the design notes). The cells built so far are
+the resistor array rppd_array, the capacitor array cmim_array, the bridge core
+wien_core and the bridge drivers driver_pair. The library also holds a model of
+the bridge core that reads the extracted netlist and the kit's model files, and
+the ac and sweep benches hold it against ngspice and fit the phase over
+temperature. The design notes are in `doc/`.
 
 ## Tools
 
@@ -40,8 +43,8 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, structures, arrays, checks |
-| `scripts/` | the layout build entry for KLayout and the xschem netlister |
+| `cavlet/` | the library: technology, PCell placement, structures, arrays, checks, the bridge model and the temperature fit |
+| `scripts/` | the layout build entry for KLayout, the xschem netlister and the sweep plot |
 | `xschem/` | schematics and symbols |
 | `benches/` | testbenches and command benches |
 | `signoff/` | configurations, the locked limits files, the pending list |
