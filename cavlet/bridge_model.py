@@ -11,7 +11,6 @@ import sympy
 from cavlet.spice import Kit, SpiceError, assignments, definitions, evaluate, expression, model_card, number
 
 TEMPERATURE = sympy.Symbol("temperature")
-KELVIN = 273.15
 
 # R3-CMC parameters that the model evaluates, and those that it may leave out. Depletion and
 # velocity saturation move an rppd unit by a few ppm at our bias, and the rest only act in
