@@ -150,19 +150,16 @@ class Device:
             self.values = subcircuit.resolve(overrides, known)
         except SpiceError as error:
             raise ModelError(f"{self.where}: {error}") from None
-        self.models = {}
 
     def _globals(self):
-        """Global parameters that the subcircuit's expressions and model cards use."""
+        """Global parameters that the subcircuit's own parameter expressions use.
+
+        Model cards and device lines fetch theirs when they are evaluated.
+        """
         local = {name for name, _ in self.subcircuit.parameters}
         used = set()
-        texts = [text for _, text in self.subcircuit.parameters]
-        texts += [text for statement in self.subcircuit.body for _, text in assignments(statement)]
-        for text in texts:
-            try:
-                used |= {symbol.name for symbol in expression(text).free_symbols}
-            except SpiceError:
-                continue
+        for _, text in self.subcircuit.parameters:
+            used |= {symbol.name for symbol in expression(text).free_symbols}
         return sorted(name for name in used - local if name in self.kit.parameters)
 
     def _evaluate(self, text, what):
@@ -182,8 +179,6 @@ class Device:
         return self.prefix + name
 
     def _model(self, name):
-        if name in self.models:
-            return self.models[name]
         for statement in self.subcircuit.body:
             if statement.startswith(".model") and statement.split()[1] == name:
                 return model_card(statement, self.where)
