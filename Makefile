@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)
 
 CELLS := rppd_array cmim_array wien_core driver_pair
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/wien_bridge.spice
 GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
