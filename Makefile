@@ -5,9 +5,9 @@ SIGNOFF := signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-CELLS := rppd_array cmim_array wien_core driver_pair
+CELLS := rppd_array cmim_array wien_core driver_pair wien_bridge
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/wien_bridge.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
