@@ -21,7 +21,8 @@ Other targets are `make build` (layouts and netlists only), `make check-rings`
 (the guard-ring check on the built rppd array) and `make plot` (the sweep at
 every corner and the phase plot of the design notes). The cells built so far are
 the resistor array rppd_array, the capacitor array cmim_array, the bridge core
-wien_core and the bridge drivers driver_pair. The library also holds a model of
+wien_core, the bridge drivers driver_pair and the whole block wien_bridge, which
+places the drivers and the core inside a supply ring. The library also holds a model of
 the bridge core that reads the extracted netlist and the kit's model files, and
 the ac and sweep benches hold it against ngspice and fit the phase over
 temperature. The design notes are in `doc/`.

@@ -22,7 +22,7 @@ The area row judges the bounding box of wien_bridge, at most 100000 µm², so th
 
 ## Dimensions
 
-The widths and heights of the capacitor array, the channel and the resistor array are those of the drawn wien_core. The driver strips are what is left beside the resistor array within the width of the capacitor array. The supply ring is a budget, not yet drawn.
+The widths and heights of the capacitor array, the channel and the resistor array are those of the drawn wien_core. The driver strips are what is left beside the resistor array within the width of the capacitor array. The supply ring was a budget when this plan was made. Section Drawn block below compares the plan with the block as drawn.
 
 | part | width | height | source |
 |---|---|---|---|
@@ -50,3 +50,15 @@ The DP and DN pins of wien_core sit 33 µm either side of the axis, 4 µm below 
 | CKN | right |
 | OUTP, OUTN | bottom, where they leave the resistor array |
 | VDD, VSS | supply ring, on two edges |
+
+## Drawn block
+
+The drawn wien_bridge ("Sensor bridge block") keeps this plan, and its bounding box is 4 % larger than the estimate. The area row passes with 15 % to spare (`signoff run signoff/wien_bridge.toml -v` on the commit that adds the block).
+
+| | width | height | area |
+|---|---|---|---|
+| estimate above | 238.16 µm | 345.06 µm | 82180 µm² |
+| drawn | 240.16 µm | 356.21 µm | 85547 µm² |
+| limit | | | 100000 µm² |
+
+Two things make up the difference. The ring and its clearance take 7 µm on each side instead of the 6 µm budget, which adds 2 µm to the width and to the height. The supply straps of driver_pair, which the estimate left out, run under the resistor array and need 9.15 µm below it (8.55 µm of VDD strap and 0.6 µm of clearance). The strips beside the resistor array hold more than the chains need, but the capacitor array sets the width of the block in any case.
