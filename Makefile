@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/wien_bridge.spice
 GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check-rings pending plot
+.PHONY: all build test check-rings check-arrays pending plot
 
 all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
@@ -41,6 +41,11 @@ plot: build $(VENV)/installed
 
 check-rings: build/gds/rppd_array.gds $(VENV)/installed
 	$(PYTHON) -m cavlet.checks.rings build/gds/rppd_array.gds rppd_array
+
+# Both arrays are checked even when the first one fails.
+check-arrays: build/gds/rppd_array.gds build/gds/cmim_array.gds $(VENV)/installed
+	status=0; for cell in rppd_array cmim_array; do \
+	$(PYTHON) -m cavlet.checks.centroid build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 # Every configuration is signed off once, and all of them run even when one fails.
 test: build $(VENV)/installed

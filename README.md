@@ -19,7 +19,8 @@ environment in `.venv`.
 
 Other targets are `make build` (layouts and netlists only), `make check-rings`
 (the guard-ring check on the built rppd array) and `make plot` (the sweep at
-every corner and the phase plot of the design notes). The cells built so far are
+every corner and the phase plot of the design notes). `make check-arrays` checks
+the centroids and dummies of both built arrays. The cells built so far are
 the resistor array rppd_array, the capacitor array cmim_array, the bridge core
 wien_core and the bridge drivers driver_pair. The library also holds a model of
 the bridge core that reads the extracted netlist and the kit's model files, and

@@ -35,6 +35,10 @@ Each dummy ties its top plate to its own bottom plate through a TopMetal1 tab th
 
 Every bus leaves the array as a vertical tail at the bottom edge, with the nets of the P half on the left and those of the N half on the right. A tail further out always belongs to a bus higher up, so no tail crosses another bus of its own layer.
 
+## Array check
+
+`make check-arrays` checks this array as the rppd array notes describe in their section "Array check". Here a unit belongs to the capacitor whose pin (CSP_T, CPP_T, CSN_T or CPN_T) its top plate reaches, a dummy has both plates on VSS, and every active unit needs a unit on all four sides, so the four corner dummies are counted but not judged. On the drawn array it printed a centroid offset of 0.0 nm for all four capacitors and 36 dummies, with 4 beside the units of each C_s and 12 beside those of each C_p.
+
 ## Ports
 
 | port | layer | place |

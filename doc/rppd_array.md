@@ -29,6 +29,25 @@ Every unit has the PCell's own contact heads, so all resistors have the same num
 
 A closed ring of p+ Activ, 0.6 µm wide, with a row of contacts and Metal1 over it, surrounds the array and carries the VSS pin. Its pSD keeps at least 0.41 µm from the units' EXTBlock, against 0.31 µm in "SG13G2 Layout Rules", rule EXTB.c. `make check-rings` counts the closed rings around the array's rppd bodies and fails when there is none. The planted fault no_guard_ring removes the ring in the generator and must make it fail.
 
+## Array check
+
+LVS drops the dummies as shorted devices, so it cannot tell whether they are drawn. `make check-arrays` therefore reads the GDS of both arrays and checks the placement itself. It works out from the layout which unit belongs to which resistor, so a unit swapped between two resistors shows up even when every strap is still in order. Each rppd instance is a unit. The check extracts the nets from Metal1 up and follows each resistor from its _A pin through the series straps to its _B pin, and a unit with both heads on VSS is a dummy. When something cannot be traced, for example a chain that branches or a unit that is in no chain and not on VSS, the check stops with exit status 2 and does not pass.
+
+For each resistor the check prints the distance of its centroid (the mean of its unit centres) from the centre of the bounding box of the 32 active units, and fails when it is more than 10 nm. We take the active units for the centre, so that a missing dummy cannot move the centre and is left to the dummy rule.
+
+The dummy rule follows the placement. Every active unit must have a unit beside it at one pitch on the left and on the right in its row. For the two end units of a row these are the dummies. The rows are kept apart by the middle channel, so the rule asks for nothing above or below. For every unit without a neighbour the check prints a line such as `rppd_array: RSP unit in row 1, column 1 has no unit to its left`, with rows counted from the top and columns from the first active unit, and fails.
+
+On the drawn array `make check-arrays` printed these figures, and it takes about 0.3 s an array.
+
+| resistor | centroid offset | units | dummies beside its units |
+|---|---|---|---|
+| R_sP (RSP) | 0.0 nm | 8 | 2 |
+| R_pP (RPP) | 0.0 nm | 8 | 0 |
+| R_sN (RSN) | 0.0 nm | 8 | 0 |
+| R_pN (RPN) | 0.0 nm | 8 | 2 |
+
+There are 4 dummies in all. R_sP ends the upper row and R_pN the lower one, so each bridge half has two units next to a dummy. The planted fault no_dummies draws the array without its dummies, and the check must then fail with the line quoted above.
+
 ## Ports
 
 | port | layer | place |
@@ -50,6 +69,7 @@ All figures below come from `signoff run signoff/wien_bridge.toml` with signoff 
 | wiring capacitance | 360 fF |
 | r_mismatch, σ of 40 samples at tt | 0.0747 % (limit 0.2 %) |
 | no_guard_ring fault | caught |
+| no_dummies fault | caught, in `signoff run signoff/wien_bridge.toml --only faults` |
 | strap length of each resistor | 118.40 µm, reported by `make build` |
 
 The rmatch bench drives 10 µA into the A end of each resistor with the B end and the body on ground, and prints the difference of R_sP + R_pP and R_sN + R_pN relative to their mean. A first run of the sample at seed 1 gave 31.96, 31.92, 31.95 and 31.91 kΩ for the four resistors, within 0.3 % of the hand value. For a hand check of the spread we start from the plan's figure of σ = 0.10 % for the difference of two single resistors. A half is two resistors in series, twice the area, so its difference should have σ of about 0.10 / √2 = 0.071 %. The 40 samples gave 0.0747 %, which agrees within the scatter of a 40-sample estimate (about ±11 %).
