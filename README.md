@@ -19,7 +19,8 @@ environment in `.venv`.
 
 Other targets are `make build` (layouts and netlists only), `make check-rings`
 (the guard-ring check on the built rppd array) and `make plot` (the sweep at
-every corner and the phase plot of the design notes). The cells built so far are
+every corner and the phase plot of the design notes). `make check-arrays` checks
+the centroids and dummies of both built arrays. The cells built so far are
 the resistor array rppd_array, the capacitor array cmim_array, the bridge core
 wien_core, the bridge drivers driver_pair and the whole block wien_bridge, which
 places the drivers and the core inside a supply ring. The library also holds a model of
