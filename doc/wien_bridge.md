@@ -1,0 +1,69 @@
+## Supply current
+
+The block draws its supply current through the two driver chains. Part of it charges the nodes of the chains, and the rest is the current that the last stages hand on to the bridge. The row supply_current judges the average over whole drive periods at 3.3 V at every corner, and "cavlet architecture", section Budgets, aims at 50 µA.
+
+### Bench
+
+`benches/power.sp` drives CKP and CKN with complementary square waves from 0 to VDD at 500 kHz with 1 ns edges, and holds OUTP and OUTN at VDD/2 through 0 V sources, as the ac and sweep benches do. The row sets VDD to 3.3 V, so ss and ff run at 3.3 V with their own process and temperature. The deck prints two figures.
+
+| figure | what it is |
+|---|---|
+| idd_ua | minus the average current of the VDD source over the measured period, in µA |
+| idd_previous_ua | the same over the period just before it |
+
+Only the VDD source counts. The charge that the clock sources put into the first gates and the current into the virtual ground are not supply current. Each period begins as CKP rises, and the run is set in periods by `settle_periods` and `measured_periods` (both 1), so it lasts three periods, 6 µs. One run at tt on the schematic took 1.9 to 3.0 s of wall time in ngspice with one thread (eight runs in a row on a shared machine), and `signoff sim` at one corner took 3.1 s in all.
+
+### Settled start
+
+The two poles of a bridge half lie at (3 ± √5)/(2RC), so its slow time constant is 2.62·RC, about 0.84 µs. From a plain DC point an error therefore shrinks only about tenfold per period. Instead of running many periods, the deck starts the bridge close to its periodic steady state. In that state XP stands at 0.3961·VDD and XN at 0.6039·VDD as CKP rises. We read these levels from a 20-period run at tt that began at a plain DC point. The deck sets them with `.ic`, which holds them only through the operating point, so C_p starts with the right charge. MP and MN are left to the operating point, which puts them at DP and DN. That is 0.0645·VDD away from their steady state, and the error dies away within the settling period. We set only XP and XN because the top cell labels them and not MP and MN ("cavlet architecture", section Cells and ports). An `.ic` on a node that does not exist stops ngspice with an error, so a missing label fails the run and does not leave it unsettled.
+
+The evidence is in the table below. The first two columns come from the bench. Each of the other columns is the deck that signoff wrote for that corner, changed as follows and run by hand with ngspice (not committed). The 20-period run drops the `.ic` and sets `settle_periods` to 18, the step columns change the step of `.tran`, and the last column takes out the Gear option.
+
+| corner | idd_ua | idd_previous_ua | 20 periods from DC | step 0.5 ns | step 0.1 ns | trapezoidal, 1 ns |
+|---|---|---|---|---|---|---|
+| tt | 36.494 | 36.525 | 36.493 | 36.492 | 36.496 | 37.090 |
+| ss | 35.560 | 35.629 | 35.554 | 35.553 | 35.557 | 35.805 |
+| ff | 37.789 | 37.790 | 37.783 | 37.788 | 37.789 | 38.621 |
+
+idd_ua lies within 0.017 % of the 20-period run at every corner, which is as close as two settled periods of that run come to each other (0.014 % at ss and ff). The period before it is up to 0.21 % off (ss), which is the start error dying away as the time constant predicts. Halving the step moves idd_ua by at most 0.02 %, and a tenth of the step by at most 0.01 %.
+
+The deck integrates with Gear's method. With the trapezoidal rule and the same 1 ns step, the supply current rings at the edges, and the average comes out 0.7 to 2.2 % high and moves by 0.5 % from one period to the next at tt. With a 0.1 ns step the two methods agree within 0.06 % at tt.
+
+### Hand check
+
+First the bridge. While DP is high, the pmos of the last stage ties DP to VDD, and the current (VDD − V(MP))/R_s into the bridge stays positive for the whole half period, because MP peaks at 0.9355·VDD and never reaches VDD. So all the charge that enters the bridge in that half comes from VDD. In the low half the same charge flows back out through the nmos to VSS, and none returns to VDD. The current through R_p goes to the virtual ground and not to a supply. Since C_s passes no DC, the charge of the high half is C_s times the swing of the voltage across C_s from one edge to the next. We solved one ideal half (R = 31.9 kΩ, C = 10 pF, an ideal 0 to 3.3 V square wave at 500 kHz) for its periodic state, which puts ±1.096 V across C_s at the edges. Each half then draws 10 pF × 2.192 V = 21.9 pC per period, and the two halves draw 21.9 µA. The fundamental alone gives a rougher 19.8 µA. At f0 the input impedance of a half is 1.5·(1 − j)·R, so the 2.10 V fundamental of the square wave drives 31.0 µA, which swings C_s by ±0.99 V.
+
+Then the chains. Every node that a chain's pmos pulls up is charged from VDD once per period. The gates of stage 1 hang on the clock source and do not count. The gate-drain overlap sits between the input and output of an inverter, which move in opposite directions, so it counts four times, and one of those is already in Cox·W·L. We took the parameters from the kit's sg13_hv_nmos and sg13_hv_pmos model cards and the drain areas and perimeters from the formulas of the kit's subcircuits.
+
+| part | per chain | source |
+|---|---|---|
+| gates of stages 2 to 4, Cox·W·L | 1966 fF | toxo 7.43 nm (nmos) and 6.95 nm (pmos) with epsroxo 3.9, so 4.65 and 4.97 fF/µm² |
+| gate-drain overlap, three times more | 598 fF | lov 63.9 nm (nmos) and 34.7 nm (pmos), so 0.297 and 0.173 fF/µm |
+| drain junctions | 133 fF | cjorbot 0.859 and 0.810 fF/µm² on the drain area, cjorsti and cjorgat on its edges, each averaged over 0 to 3.3 V with the kit's grading |
+| total | 2698 fF | |
+
+Both chains switch 5.40 pF, which at 3.3 V and 500 kHz is 8.9 µA. With the bridge that makes 30.8 µA, against 36.49 µA from the bench at tt, or 16 % low. To see where the rest goes, we ran a copy of the schematic netlist at tt with a 0 V source in the supply of each pmos and one between DP and the core (by hand, not committed). The charge per chain and period is as follows.
+
+| stage | simulated | by hand |
+|---|---|---|
+| 1 | 0.26 pC | 0.22 pC |
+| 2 | 1.18 pC | 1.14 pC |
+| 3 | 6.06 pC | 6.12 pC |
+| 4, bridge share | 22.08 pC | 21.92 pC |
+| 4, the rest | 6.91 pC | 1.42 pC |
+
+Stages 2 and 3 and the bridge agree within 3 %, and stage 1, whose share is small, within 0.05 pC. The last stage draws 5.5 pC more per period, which is shoot-through. Its gate is large and moves slowly, while its output carries little more than its own junctions and R_s, so both devices conduct together for much of each edge. For two chains at 500 kHz that is 5.5 µA, and the sum becomes 36.3 µA.
+
+"cavlet architecture", section Budgets, quotes 37 µA at tt from a first transient with a three-stage chain (last stage 200/500 µm), and "Design review of the architecture" found about 35 µA by hand and 36 to 38 µA at every corner. The bench's 36.5 µA at tt lies between the first two, and its 35.6 to 37.8 µA over the corners matches the third. On the extracted block the wiring capacitance of driver_pair, which pex reports as 899.9 fF in all, can add at most 1.5 µA (899.9 fF × 3.3 V × 500 kHz), and less, since part of it sits on the supply and clock nets.
+
+### Results
+
+All figures are on the schematic netlist at 3.3 V. The extracted block has not been run, since its layout is not drawn yet.
+
+| corner | idd_ua | command |
+|---|---|---|
+| tt, 27 C | 36.49 µA | `signoff sim signoff/wien_bridge.toml power --schematic --corner tt` |
+| ss, 85 C | 35.56 µA | `signoff sim signoff/wien_bridge.toml power --schematic --corner ss` |
+| ff, −40 C | 37.79 µA | `signoff sim signoff/wien_bridge.toml power --schematic --corner ff` |
+
+The highest figure, 37.79 µA at ff, is 62 % below the row's limit of 100 µA and 24 % below the 50 µA of the budget.
