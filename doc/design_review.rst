@@ -14,13 +14,15 @@ array with its guard ring) with its rmatch mismatch bench, the cmim_array cell
 that wires the two arrays as the bridge, the ac bench that measures f0 on
 wien_core and prints its phase against the bridge model, the bridge model
 itself, the sweep bench with its fit, the driver_pair cell (the two
-four-stage inverter chains) with its zout output impedance bench, the
-guard-ring check run by ``make check-rings``, the planted faults
-no_guard_ring, cap_half, driver_narrow and stuck_temperature, and the
-wien_bridge signoff configuration. The whole block, its delay, drive and power
-benches, the Verilog-A model and the CACE runs are not built yet. The
-floorplan of the whole block is in the design notes "Floorplan of the sensor
-bridge", and the model and sweep in "Bridge model and temperature sweep".
+four-stage inverter chains) with its zout output impedance bench, the whole
+block wien_bridge with its supply ring and its power bench, the guard-ring
+check run by ``make check-rings``, the array check run by ``make
+check-arrays``, the planted faults no_guard_ring, no_dummies, cap_half,
+driver_narrow and stuck_temperature, and the wien_bridge signoff
+configuration. The delay and drive benches, the Verilog-A model and the CACE
+runs are not built yet. The floorplan of the whole block is in the design
+notes "Floorplan of the sensor bridge", the block itself in "Sensor bridge
+block", and the model and sweep in "Bridge model and temperature sweep".
 
 First review
 ------------
@@ -73,8 +75,9 @@ First review
      - The drive bench at tt, ss and ff, va on wien_bridge at −40, 27 and
        85 C, and the summed phase against one long transient of wien_bridge
        at 27 C with at least six settled periods.
-     - Not built yet. There are no drivers, drive bench, Verilog-A model or
-       va bench. The drive and va benches and the long transient will cover
+     - Not built yet. The drivers and the whole block wien_bridge are
+       drawn and extracted with "rc", but there is no drive bench,
+       Verilog-A model, va bench or long transient yet. Those will cover
        it.
    * - DR3
      - high
@@ -115,11 +118,13 @@ First review
        neighbours.
      - A dimensioned floorplan in the design notes before drawing, then the
        area row on the first whole block.
-     - Partly covered. The dimensioned floorplan is in "Floorplan of the
-       sensor bridge". From the drawn capacitor array, channel and resistor
-       array, with a supply ring budget of 6 µm on each side, the block comes
-       to 238.16 µm × 345.06 µm, or 82180 µm², against 100000 µm². The area
-       row waits for the first whole block.
+     - Covered. The dimensioned floorplan in "Floorplan of the sensor
+       bridge" estimated 238.16 µm × 345.06 µm, or 82180 µm². The drawn
+       wien_bridge is 240.16 µm × 356.21 µm, or 85547 µm², and the area row
+       passes against 100000 µm² (signoff run of 19 December 2026). The
+       supply ring takes 1 µm more on each side than its budget, and the
+       driver pair's supply straps, which the estimate left out, add
+       9.15 µm under the resistor array.
    * - DR5
      - medium
      - The row reads ac.model_error_deg, but the plan kept ac as a plain deck

@@ -57,7 +57,7 @@ The block draws its supply current through the two driver chains. Part of it cha
 | idd_ua | minus the average current of the VDD source over the measured period, in µA |
 | idd_previous_ua | the same over the period just before it |
 
-Only the VDD source counts. The charge that the clock sources put into the first gates and the current into the virtual ground are not supply current. Each period begins as CKP rises, and the run is set in periods by `settle_periods` and `measured_periods` (both 1), so it lasts three periods, 6 µs. One run at tt on the schematic took 1.9 to 3.0 s of wall time in ngspice with one thread (eight runs in a row on a shared machine), and `signoff sim` at one corner took 3.1 s in all.
+Only the VDD source counts. The charge that the clock sources put into the first gates and the current into the virtual ground are not supply current. Each period begins as CKP rises, and the run is set in periods by `settle_periods` and `measured_periods` (both 1), so it lasts three periods, 6 µs. One run at tt on the schematic took 1.9 to 3.0 s of wall time in ngspice with one thread (eight runs in a row on a shared machine). Section Results gives the time on the extracted block.
 
 ### Settled start
 
@@ -104,12 +104,14 @@ Stages 2 and 3 and the bridge agree within 3 %, and stage 1, whose share is smal
 
 ### Results
 
-All figures are on the schematic netlist at 3.3 V. The extracted block has not been run, since its layout is not drawn yet.
+The row judges the extracted block. These figures come from `signoff run signoff/wien_bridge.toml -v` on the commit that adds this note, and the schematic column from `signoff sim signoff/wien_bridge.toml power --schematic` at each corner. All are at 3.3 V.
 
-| corner | idd_ua | command |
-|---|---|---|
-| tt, 27 C | 36.49 µA | `signoff sim signoff/wien_bridge.toml power --schematic --corner tt` |
-| ss, 85 C | 35.56 µA | `signoff sim signoff/wien_bridge.toml power --schematic --corner ss` |
-| ff, −40 C | 37.79 µA | `signoff sim signoff/wien_bridge.toml power --schematic --corner ff` |
+| corner | idd_ua, extracted | idd_previous_ua, extracted | idd_ua, schematic |
+|---|---|---|---|
+| tt, 27 C | 33.61 µA | 33.65 µA | 36.49 µA |
+| ss, 85 C | 33.11 µA | 33.18 µA | 35.56 µA |
+| ff, −40 C | 34.40 µA | 34.41 µA | 37.79 µA |
 
-The highest figure, 37.79 µA at ff, is 62 % below the row's limit of 100 µA and 24 % below the 50 µA of the budget.
+The highest figure, 34.40 µA at ff, is 66 % below the row's limit of 100 µA and 31 % below the 50 µA of the budget. One settled run of the extracted block at tt, three periods, takes 32.5 s in ngspice with one thread.
+
+The extracted block draws about 2.9 µA less than the schematic, although it carries wiring capacitance that the schematic lacks. The kit's MOS models take a parameter pre_layout, which is 1 by default and 0 in the extracted netlist. With pre_layout = 1 they add overlap and fringe capacitance that stands in for the layout's parasitics (lov grows by 10 nm on sg13_hv_nmos and by 24 nm on sg13_hv_pmos). We ran the signoff deck of the extracted block at tt by hand with pre_layout set to 1 on every device (not committed), which gave 38.34 µA, so the model's estimate is worth 4.7 µA here. That leaves about 1.8 µA for the extracted wiring and the drawn junctions. The hand check above uses the pre_layout = 1 overlap and comes to 30.8 µA, 8 % below the extracted figure.
