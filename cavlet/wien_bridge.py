@@ -3,8 +3,10 @@
 import pya
 
 from cavlet import driver_pair, wien_core
+from cavlet.driver_pair import moved
 from cavlet.structures import box, cuts, label, layer, pin, pins_of
 from cavlet.technology import RULES, um
+from cavlet.wien_core import centre, single
 
 # The driver pair's supply straps run under the resistor array, so they sit this far
 # below its guard ring, where the ring's Metal1 and the core's VSS landing end.
@@ -18,23 +20,6 @@ RING_WIDTH = 5.0
 CAP_TAB = (-12.0, -8.0)
 
 WIRE = 1.0
-
-
-def single(pins, name):
-    found = pins.get(name, [])
-    if len(found) != 1:
-        raise RuntimeError(f"expected one pin {name}, found {len(found)}")
-    return found[0]
-
-
-def moved(shape, dx, dy):
-    left, bottom, right, top = shape
-    return (left + dx, bottom + dy, right + dx, top + dy)
-
-
-def centre(shape):
-    left, bottom, right, top = shape
-    return (left + right) / 2, (bottom + top) / 2
 
 
 def via_cuts(cell, name, shape):
@@ -152,6 +137,7 @@ def build(layout):
         label(cell, "Metal4", name, found[0].x, found[0].y)
 
     print(f"wien_bridge: DP {length['DP']:.2f} um, DN {length['DN']:.2f} um of Metal4 from driver output to core input")
+    # The cell still reports the empty box it had before the wiring went in until the layout is updated.
     layout.update()
     size = cell.dbbox()
     print(f"wien_bridge: {size.width():.2f} um x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
