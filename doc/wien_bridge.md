@@ -73,6 +73,8 @@ The evidence is in the table below. The first two columns come from the bench. E
 
 idd_ua lies within 0.017 % of the 20-period run at every corner, which is as close as two settled periods of that run come to each other (0.014 % at ss and ff). The period before it is up to 0.21 % off (ss), which is the start error dying away as the time constant predicts. Halving the step moves idd_ua by at most 0.02 %, and a tenth of the step by at most 0.01 %.
 
+The same comparison on the extracted block at tt gave 33.6116 µA from the 20-period run and 33.6121 µA from the bench, 0.002 % apart. The long run took 176 s and the bench 32.5 s (signoff's deck of the extracted block, changed as above and run by hand).
+
 The deck integrates with Gear's method. With the trapezoidal rule and the same 1 ns step, the supply current rings at the edges, and the average comes out 0.7 to 2.2 % high and moves by 0.5 % from one period to the next at tt. With a 0.1 ns step the two methods agree within 0.06 % at tt.
 
 ### Hand check
