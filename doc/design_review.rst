@@ -102,9 +102,16 @@ First review
        rppd_array, cmim_array, wien_core and driver_pair built, .ci/run on a
        clean clone of 55325cb with an empty HOME took 82 s on 8 cores and
        111 s under ``taskset -c 0,1`` on 19 December 2026, of which the
-       wien_bridge run's checks took 39 s and 91 s. The transient benches
-       that the budget is about do not exist yet, so the row stays open
-       until the timing covers them.
+       wien_bridge run's checks took 39 s and 91 s. The whole block
+       wien_bridge extracts to 204 devices (68 MOS fingers, 36 rppd units,
+       100 cap_cmim units), 1306 resistors and 765 capacitors, and one
+       settled power run of three periods takes 32.5 s at tt on one ngspice
+       thread. With the block and its power bench in place, .ci/run on a
+       clean clone of d02783a with an empty HOME took 244 s under
+       ``taskset -c 0,1`` on 19 December 2026, of which the wien_bridge
+       run's checks took 183 s (spec 81 s, faults 56 s). The 43 delay
+       transients that the budget is mostly about do not exist yet, so the
+       row stays open until the timing covers them.
    * - DR4
      - medium
      - The area row judges the bounding box. A TopMetal1 track between MIM
