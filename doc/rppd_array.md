@@ -46,7 +46,7 @@ On the drawn array `make check-arrays` printed these figures, and it takes about
 | R_sN (RSN) | 0.0 nm | 8 | 0 |
 | R_pN (RPN) | 0.0 nm | 8 | 2 |
 
-There are 4 dummies in all. R_sP ends the upper row and R_pN the lower one, so each bridge half has two units next to a dummy. The planted fault no_dummies draws the array without its dummies, and the check must then fail with the line quoted above.
+As a hand check, two neighbouring units of different resistors that trade places each move their resistor's centroid by one pitch over eight units, 2.9 µm / 8 = 362.5 nm. The swapped copies in `tests/test_centroid.py` print exactly that. There are 4 dummies in all. R_sP ends the upper row and R_pN the lower one, so each bridge half has two units next to a dummy. The planted fault no_dummies draws the array without its dummies, and the check must then fail with the line quoted above.
 
 ## Ports
 
