@@ -4,7 +4,7 @@ wien_bridge is the whole sensor front end as one laid-out cell: the two drivers,
 
 ## Placement
 
-The block follows "Floorplan of the sensor bridge". wien_core sits at the origin with the capacitor array on top and the resistor array under it. driver_pair is placed on the same vertical axis, so each chain sits beside the resistor array. The supply straps of driver_pair run under the resistor array from one chain to the other, so the pair sits 0.6 µm lower than the bottom of the resistor array's guard ring.
+The block follows "Floorplan of the sensor bridge". wien_core sits at the origin with the capacitor array on top and the resistor array under it. driver_pair is placed on the same vertical axis, so each chain sits beside the resistor array. The supply straps of driver_pair run under the resistor array from one chain to the other, so the pair is placed with the top of those straps 0.6 µm below the resistor array's guard ring.
 
 | connection | how it is drawn |
 |---|---|
