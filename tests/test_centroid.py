@@ -279,6 +279,6 @@ def test_limit(owners):
 
 def test_command_line(drawn):
     done = subprocess.run([sys.executable, "-m", "cavlet.checks.centroid", str(drawn["rppd_array"]), "rppd_array"],
-                          cwd=ROOT, capture_output=True, text=True)
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[-1] == "rppd_array: 4 dummies, largest centroid offset 0.0 nm (RSP), limit 10 nm"
