@@ -1,0 +1,108 @@
+"""The sensor phase: the bridge phase at f_drive less the lag of the drive.
+
+The sweep gives the bridge phase of wien_core against an ideal drive, and the drive
+bench gives the lag of DP - DN behind CKP - CKN on the whole block. A phase measured
+against the clocks is their difference, because the drive lags. The trim words, the
+Verilog-A model and the summed-phase row all take the sum from sensor_phase_deg.
+"""
+
+import dataclasses
+import math
+from pathlib import Path
+
+from cavlet.fundamental import WaveformError, phase_deg
+from cavlet.spice import SpiceError, wrdata_table
+
+DRIVE_HZ = 500e3
+DRIVE_HEADING = ["time", "clock", "drive"]
+
+# A span that misses a whole number of periods by more than this is refused
+PERIOD_TOLERANCE = 1e-6
+
+
+class PhaseError(Exception):
+    """A lag table or a waveform from which no sensor phase can be formed."""
+
+
+@dataclasses.dataclass(frozen=True)
+class LagTable:
+    """Drive lag in millidegrees at a few temperatures, taken as straight between them."""
+
+    temperatures: tuple
+    lags_mdeg: tuple
+
+    def __post_init__(self):
+        temperatures, lags = tuple(map(float, self.temperatures)), tuple(map(float, self.lags_mdeg))
+        if len(temperatures) != len(lags):
+            raise PhaseError(f"lag table: {len(temperatures)} temperatures but {len(lags)} lags")
+        if len(temperatures) < 2:
+            raise PhaseError("lag table: fewer than two temperatures")
+        if not all(map(math.isfinite, temperatures + lags)):
+            raise PhaseError("lag table: a temperature or lag is not a finite number")
+        if any(later <= earlier for earlier, later in zip(temperatures, temperatures[1:])):
+            raise PhaseError("lag table: the temperatures do not rise")
+        object.__setattr__(self, "temperatures", temperatures)
+        object.__setattr__(self, "lags_mdeg", lags)
+
+    def at(self, celsius):
+        """The lag at a temperature inside the table. Outside it there is no lag, not a guess."""
+        low, high = self.temperatures[0], self.temperatures[-1]
+        if not low - 1e-9 <= celsius <= high + 1e-9:
+            raise PhaseError(f"lag table: {celsius:g} C is outside the table's {low:g} to {high:g} C")
+        for index in range(1, len(self.temperatures)):
+            if celsius <= self.temperatures[index] or index == len(self.temperatures) - 1:
+                left, right = self.temperatures[index - 1], self.temperatures[index]
+                share = (celsius - left) / (right - left)
+                return self.lags_mdeg[index - 1] + share * (self.lags_mdeg[index] - self.lags_mdeg[index - 1])
+
+    @property
+    def drift_mdeg(self):
+        return self.lags_mdeg[-1] - self.lags_mdeg[0]
+
+
+def sensor_phase_deg(bridge_phase_deg, celsius, lags):
+    """Phase at f_drive of the output currents against the clocks, from its two parts."""
+    return bridge_phase_deg - lags.at(celsius) / 1000
+
+
+def whole_periods(times, frequency=DRIVE_HZ):
+    """Start and number of periods of a run that keeps only whole periods."""
+    span = (times[-1] - times[0]) * frequency
+    periods = round(span)
+    if periods < 1 or abs(span - periods) > PERIOD_TOLERANCE * max(periods, 1):
+        raise PhaseError(f"the run spans {span:.6f} drive periods, not a whole number of them")
+    return times[0], periods
+
+
+def phase_of_run(times, signal, reference, frequency=DRIVE_HZ):
+    """Phase in degrees of the signal's fundamental against the reference's, over the whole run."""
+    try:
+        start, periods = whole_periods(times, frequency)
+        return phase_deg(times, signal, reference, frequency, start, periods)
+    except WaveformError as error:
+        raise PhaseError(str(error)) from None
+
+
+def drive_lag_mdeg(path):
+    """Lag of the drive behind the clocks in one table that the drive deck writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise PhaseError(f"{path}: no such file, so the drive deck wrote no run here")
+    try:
+        rows = wrdata_table(path.read_text(errors="replace"), DRIVE_HEADING, str(path))
+    except SpiceError as error:
+        raise PhaseError(str(error)) from None
+    if len(rows) < 2:
+        raise PhaseError(f"{path}: fewer than two time points")
+    times, clock, drive = zip(*rows)
+    try:
+        return -1000 * phase_of_run(times, drive, clock)
+    except PhaseError as error:
+        raise PhaseError(f"{path}: {error}") from None
+
+
+def drive_lags(folder, temperatures):
+    """The lag table of one drive run, from its table at each temperature."""
+    folder = Path(folder)
+    return LagTable(tuple(temperatures),
+                    tuple(drive_lag_mdeg(folder / f"drive_{celsius:g}.data") for celsius in temperatures))
