@@ -4,8 +4,6 @@ import cmath
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +13,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 from cavlet.bridge_model import Bridge, ModelError  # noqa: E402
+from cavlet.command_bench import BenchError, check_ports, run_ngspice, settings  # noqa: E402
 from cavlet.spice import SpiceError, wrdata_table  # noqa: E402
 
 LOW_HZ = 100e3
@@ -22,55 +21,8 @@ HIGH_HZ = 3e6
 POINTS_PER_DECADE = 400
 DRIVE_HZ = 500e3
 PORTS = ["DP", "DN", "OUTP", "OUTN", "VSS"]
-VARIABLES = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"]
 DATA = "ac.data"
 DRIVE_DATA = "drive.data"
-
-ERROR = re.compile(r"error|fatal|abort|unable to|can't|cannot|couldn't|could not|not found|undefined|"
-                   r"too (few|many)|singular|no such|iteration limit|timestep too small", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def settings(environment):
-    missing = [name for name in VARIABLES if not environment.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    folder = Path(environment["SIGNOFF_DIR"]).resolve()
-    header = Path(environment["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    if not folder.is_dir():
-        raise BenchError(f"{folder}: no such folder")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
-    if not vdd > 0:
-        raise BenchError(f"SIGNOFF_VDD must be positive, not {vdd}")
-    try:
-        temperature = float(environment["SIGNOFF_TEMP"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP is not a number: {environment['SIGNOFF_TEMP']!r}") from None
-    init = Path(environment["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    if not init.is_file():
-        raise BenchError(f"{init}: no such file, so ngspice can't load the kit's device models")
-    return folder, header, netlist, vdd, temperature, init
-
-
-def check_ports(netlist):
-    """The deck connects wien_core by position, so its ports must come as DP DN OUTP OUTN VSS."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.search(r"(?im)^\.subckt\s+wien_core\b(.*)$", text)
-    if not found:
-        raise BenchError(f"{netlist}: no .subckt wien_core")
-    ports = [word.upper() for word in found[1].split() if "=" not in word and word.upper() != "PARAMS:"]
-    if ports != PORTS:
-        raise BenchError(f"{netlist}: wien_core has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
 
 def write_deck(folder, header, netlist, vdd):
@@ -103,39 +55,6 @@ wrdata {DRIVE_DATA} real(ratio) imag(ratio)
 .end
 """)
     return deck
-
-
-def run_ngspice(deck, init):
-    folder = deck.parent
-    log = folder / "ac.log"
-    for name in (DATA, DRIVE_DATA):
-        (folder / name).unlink(missing_ok=True)
-
-    # ngspice takes the .spiceinit in its working folder ahead of the one that signoff
-    # offers through SPICE_USERINIT_DIR, so this copy is the one in force.
-    shutil.copyfile(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as file:
-        file.write("set num_threads=1\n")
-
-    # The kit's .spiceinit finds its OSDI models through $PDK, which a shell set up
-    # for another kit points elsewhere, so we set it here.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                  stdout=output, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR.search(line)]
-    if errors:
-        raise BenchError(f"ngspice failed: {errors[0]} (see {log})")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with code {done.returncode} (see {log})")
-    for name in (DATA, DRIVE_DATA):
-        if not (folder / name).is_file():
-            raise BenchError(f"ngspice wrote no {name} (see {log})")
-    return (folder / DATA).read_text(errors="replace"), (folder / DRIVE_DATA).read_text(errors="replace")
 
 
 def read_table(text, name):
@@ -223,9 +142,10 @@ def model_phase(netlist, header, temperature):
 def main():
     try:
         folder, header, netlist, vdd, temperature, init = settings(os.environ)
-        check_ports(netlist)
+        check_ports(netlist, "wien_core", PORTS)
         deck = write_deck(folder, header, netlist, vdd)
-        sweep_text, drive_text = run_ngspice(deck, init)
+        texts = run_ngspice(deck, init, (DATA, DRIVE_DATA))
+        sweep_text, drive_text = texts[DATA], texts[DRIVE_DATA]
         frequency = zero_phase_frequency(read_sweep(sweep_text))
         simulated = phase_degrees(read_drive(drive_text))
         modelled = model_phase(netlist, header, temperature)

@@ -1,0 +1,97 @@
+"""What the command benches share: signoff's settings and one ngspice run in the bench's folder."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+VARIABLES = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"]
+
+ERROR = re.compile(r"error|fatal|abort|unable to|can't|cannot|couldn't|could not|not found|undefined|"
+                   r"too (few|many)|singular|no such|iteration limit|timestep too small", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def settings(environment):
+    """The run folder, header, netlist, supply, temperature and the kit's ngspice start-up file."""
+    missing = [name for name in VARIABLES if not environment.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    header = Path(environment["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no such folder")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
+    if not vdd > 0:
+        raise BenchError(f"SIGNOFF_VDD must be positive, not {vdd}")
+    try:
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {environment['SIGNOFF_TEMP']!r}") from None
+    init = Path(environment["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not init.is_file():
+        raise BenchError(f"{init}: no such file, so ngspice can't load the kit's device models")
+    return folder, header, netlist, vdd, temperature, init
+
+
+def check_ports(netlist, cell, ports):
+    """A deck connects its cell by position, so the ports must come in the order that it expects."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\b(.*)$", text)
+    if not found:
+        raise BenchError(f"{netlist}: no .subckt {cell}")
+    listed = [word.upper() for word in found[1].split() if "=" not in word and word.upper() != "PARAMS:"]
+    if listed != list(ports):
+        raise BenchError(f"{netlist}: {cell} has ports {' '.join(listed)}, expected {' '.join(ports)}")
+
+
+def run_ngspice(deck, init, outputs, ignore=None):
+    """Run a deck in its own folder and return the text of each file that it must write.
+
+    ignore is a pattern of log lines that look like errors but are not, such as the
+    singular-matrix warning of a transient's first operating point.
+    """
+    folder = deck.parent
+    log = deck.with_suffix(".log")
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    # ngspice takes the .spiceinit in its working folder ahead of the one that signoff
+    # offers through SPICE_USERINIT_DIR, so this copy is the one in force.
+    shutil.copyfile(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as file:
+        file.write("set num_threads=1\n")
+
+    # The kit's .spiceinit finds its OSDI models through $PDK, which a shell set up
+    # for another kit points elsewhere, so we set it here.
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                  stdout=output, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the PATH") from None
+
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+              if ERROR.search(line) and not (ignore and re.search(ignore, line))]
+    if errors:
+        raise BenchError(f"ngspice failed: {errors[0]} (see {log})")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with code {done.returncode} (see {log})")
+    texts = {}
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise BenchError(f"ngspice wrote no {name} (see {log})")
+        texts[name] = (folder / name).read_text(errors="replace")
+    return texts
