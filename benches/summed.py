@@ -1,0 +1,141 @@
+"""summed: the whole block's phase in one long transient against the bridge phase plus the drive lag."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from cavlet.command_bench import BenchError, check_ports, run_ngspice, settings
+from cavlet.sensor_phase import PhaseError, drive_lags, phase_of_run, sensor_phase_deg
+from cavlet.spice import SpiceError, wrdata_table
+
+BENCHES = Path(__file__).resolve().parent
+SWEEP_DECK = BENCHES / "sweep.sp"
+DRIVE_DECK = BENCHES / "drive.sp"
+TRANSIENT_DECK = BENCHES / "summed.sp"
+
+BRIDGE_PORTS = ["CKP", "CKN", "OUTP", "OUTN", "VDD", "VSS"]
+CORE_PORTS = ["DP", "DN", "OUTP", "OUTN", "VSS"]
+DRIVE_TEMPERATURES = (-40, 27, 85)
+DRIVE_HZ = 500e3
+
+# The first operating point of the extracted block can warn of a singular matrix at a
+# node inside a resistor string, and ngspice then finds it by gmin stepping. The power
+# bench's runs at ss and ff print the same warning.
+TRANSIENT_NOTES = r"Warning: singular matrix"
+
+
+def deck_text(template, header, netlist, netlist_text, title=None):
+    """A deck of the project's with signoff's header and netlist put in, as signoff does for a plain deck.
+
+    Probes of inner nets are written as in the schematic (xdut.xcore.xp). In the flat
+    extracted block the net is xcore_xp, so each probe takes the name that the netlist has.
+    """
+    if not template.is_file():
+        raise BenchError(f"{template}: no such file")
+    lines = template.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{template}: no title line")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+
+    nodes = {word.lower() for word in re.findall(r"[\w.\[\]]+", netlist_text)}
+
+    def probe(found):
+        path = found[1]
+        flat = path.replace(".", "_")
+        return f"xdut.{flat}" if "." in path and flat.lower() in nodes else found[0]
+
+    body = [re.sub(r"xdut\.([\w.]+)", probe, line) for line in body]
+    return "\n".join([title or lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
+
+
+def sweep_at(text, celsius):
+    """The sweep deck at one temperature: its loop runs over that temperature alone."""
+    loop = re.compile(r"(?m)^(\s*foreach\s+celsius)\s+[-\d .]+$")
+    if len(loop.findall(text)) != 1:
+        raise BenchError(f"{SWEEP_DECK}: no single 'foreach celsius' loop to run at {celsius:g} C")
+    return loop.sub(lambda found: f"{found[1]} {celsius:g}", text)
+
+
+def check_temperature(header, temperature):
+    found = re.findall(r"(?im)^\.temp\s+(\S+)", header.read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError(f"{header}: expected one .temp line, found {len(found)}")
+    if not math.isclose(float(found[0]), temperature, abs_tol=1e-9):
+        raise BenchError(f"the header sets .temp {found[0]} but SIGNOFF_TEMP is {temperature:g}")
+
+
+def bridge_phase(text, celsius):
+    try:
+        rows = wrdata_table(text, ["frequency", "temp_c", "phase_deg"], "sweep.data")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    if len(rows) != 1:
+        raise BenchError(f"sweep.data: {len(rows)} rows, expected the one at {celsius:g} C")
+    frequency, temperature, phase = rows[0]
+    if not math.isclose(frequency, DRIVE_HZ, rel_tol=1e-9) or not math.isclose(temperature, celsius, abs_tol=1e-9):
+        raise BenchError(f"sweep.data: a point at {frequency:g} Hz and {temperature:g} C, "
+                         f"expected {DRIVE_HZ:g} Hz and {celsius:g} C")
+    return phase
+
+
+def transient_phase(text):
+    try:
+        rows = wrdata_table(text, ["time", "clock", "output"], "summed.data")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    if len(rows) < 2:
+        raise BenchError("summed.data: fewer than two time points")
+    times, clock, output = zip(*rows)
+    try:
+        periods = round((times[-1] - times[0]) * DRIVE_HZ)
+        return phase_of_run(times, output, clock), periods
+    except PhaseError as error:
+        raise BenchError(f"summed.data: {error}") from None
+
+
+def main():
+    try:
+        folder, header, netlist, vdd, temperature, init = settings(os.environ)
+        check_temperature(header, temperature)
+        check_ports(netlist, "wien_bridge", BRIDGE_PORTS)
+        check_ports(netlist, "wien_core", CORE_PORTS)
+        netlist_text = netlist.read_text(errors="replace")
+
+        # Bridge phase of wien_core, by the sweep deck
+        deck = folder / "sweep.sp"
+        if not SWEEP_DECK.is_file():
+            raise BenchError(f"{SWEEP_DECK}: no such file")
+        deck.write_text(sweep_at(deck_text(SWEEP_DECK, header, netlist, netlist_text), temperature))
+        bridge_deg = bridge_phase(run_ngspice(deck, init, ["sweep.data"])["sweep.data"], temperature)
+
+        # Drive lag, by the drive deck at its own temperatures
+        deck = folder / "drive.sp"
+        deck.write_text(deck_text(DRIVE_DECK, header, netlist, netlist_text))
+        names = [f"drive_{celsius:g}.data" for celsius in DRIVE_TEMPERATURES]
+        run_ngspice(deck, init, names, ignore=TRANSIENT_NOTES)
+        lags = drive_lags(folder, DRIVE_TEMPERATURES)
+
+        # Whole block against its clocks
+        deck = folder / "summed.sp"
+        deck.write_text(deck_text(TRANSIENT_DECK, header, netlist, netlist_text))
+        text = run_ngspice(deck, init, ["summed.data"], ignore=TRANSIENT_NOTES)["summed.data"]
+        transient_deg, periods = transient_phase(text)
+
+        summed_deg = sensor_phase_deg(bridge_deg, temperature, lags)
+    except (BenchError, PhaseError) as failure:
+        print(f"summed: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"bridge_deg = {bridge_deg:.6f}")
+    print(f"lag_mdeg = {lags.at(temperature):.4f}")
+    print(f"summed_deg = {summed_deg:.6f}")
+    print(f"transient_deg = {transient_deg:.6f}")
+    print(f"periods = {periods}")
+    print(f"error_mdeg = {1000 * (transient_deg - summed_deg):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

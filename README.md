@@ -26,7 +26,10 @@ wien_core, the bridge drivers driver_pair and the whole block wien_bridge, which
 places the drivers and the core inside a supply ring. The library also holds a model of
 the bridge core that reads the extracted netlist and the kit's model files, and
 the ac and sweep benches hold it against ngspice and fit the phase over
-temperature. The design notes are in `doc/`.
+temperature. On the whole block, the power, delay and drive benches measure the
+supply current, the delay of each driver chain and the phase lag of the drive,
+and the summed bench holds the bridge phase less the drive lag against one long
+transient. The design notes are in `doc/`.
 
 ## Tools
 
@@ -45,7 +48,7 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, structures, arrays, checks, the bridge model and the temperature fit |
+| `cavlet/` | the library: technology, PCell placement, structures, arrays, checks, the bridge model, the temperature fit and the sensor phase |
 | `scripts/` | the layout build entry for KLayout, the xschem netlister and the sweep plot |
 | `xschem/` | schematics and symbols |
 | `benches/` | testbenches and command benches |
