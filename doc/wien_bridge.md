@@ -117,3 +117,78 @@ The row judges the extracted block. These figures come from `signoff run signoff
 The highest figure, 34.40 µA at ff, is 66 % below the row's limit of 100 µA and 31 % below the 50 µA of the budget. One settled run of the extracted block at tt, three periods, takes 32.5 s in ngspice with one thread.
 
 The extracted block draws about 2.9 µA less than the schematic, although it carries wiring capacitance that the schematic lacks. The kit's MOS models take a parameter pre_layout, which is 1 by default and 0 in the extracted netlist. With pre_layout = 1 they add overlap and fringe capacitance that stands in for the layout's parasitics (lov grows by 10 nm on sg13_hv_nmos and by 24 nm on sg13_hv_pmos). We ran the signoff deck of the extracted block at tt by hand with pre_layout set to 1 on every device (not committed), which gave 38.34 µA, so the model's estimate is worth 4.7 µA here. That leaves about 1.8 µA for the extracted wiring and the drawn junctions. The hand check above uses the pre_layout = 1 overlap and comes to 30.8 µA, 8 % below the extracted figure.
+
+## Drive lag
+
+The drivers are part of the signal path. A phase measured against the clocks CKP − CKN is the bridge phase less the lag of the drive DP − DN behind the clocks, so the lag has to be known over temperature before the trim words or the Verilog-A model can be formed. The sweep gives the bridge phase on wien_core with an ideal drive, and the drive bench gives the lag on the whole block.
+
+### Bench
+
+`benches/drive.sp` drives the block as the power bench does and starts from the same settled state. It loops over −40, 27 and 85 C. Each point resets, sets its own temperature, runs one settling period and one measured period, and keeps only the measured period. `benches/drive_fit.py` then takes the fundamental at 500 kHz of DP − DN and of CKP − CKN over that period and prints two figures.
+
+| figure | what it is |
+|---|---|
+| lag_mdeg | phase of CKP − CKN less phase of DP − DN, in millidegrees, at −40, 27 and 85 C in that order |
+| drift_mdeg | lag at 85 C less lag at −40 C |
+
+The fundamental comes from `cavlet/fundamental.py`, which integrates each straight piece between two time points against the complex exponential exactly. The uneven steps of the transient therefore need no resampling. Its tests hold a delayed square wave to −360° · f · delay within 1 µdeg, and the fundamental of a square wave to 4/π.
+
+### Step and tolerance
+
+At ngspice's default reltol of 1e-3 the lag did not settle as the step shrank. We ran the tt point of the deck by hand (signoff's deck of the extracted block, one temperature, not committed) and changed only the maximum step and the tolerance.
+
+| maximum step | reltol | lag at 27 C | DP − DN crossings after CKP − CKN | wall time of one point, shared machine |
+|---|---|---|---|---|
+| 1 ns | 1e-3 | 118.850 mdeg | 617.69 ps, 619.19 ps | 16 s |
+| 0.2 ns | 1e-3 | 118.276 mdeg | 611.68 ps, 618.71 ps | 72 s |
+| 0.05 ns | 1e-3 | 120.447 mdeg | 627.07 ps, 627.53 ps | 270 s |
+| 1 ns | 1e-5 | 120.602 mdeg | 628.34 ps, 628.02 ps | 19 s |
+| 0.05 ns | 1e-5 | 120.600 mdeg | 628.33 ps, 628.01 ps | 248 s |
+
+The default tolerance moves the crossings by up to 16 ps, which is 3 mdeg. With reltol at 1e-5 the 1 ns step agrees with a step twenty times finer within 0.002 mdeg and costs only a fifth more time than the default, so the drive and summed decks set it. Three settling periods in place of one moved the lag by 0.012 mdeg at the default tolerance.
+
+### Hand check
+
+The mean of the two crossings of DP − DN, 628.2 ps at tt, is a lag of 628.2 ps × 360° × 500 kHz = 113.1 mdeg. The bench gives 120.6 mdeg, 6.6 % more, and most of the difference is the bridge loading the drivers. A half of the bridge presents Z_in = R(1 − j) + R/(1 + j) = 1.5·R·(1 − j) at f0, and the driver's output impedance Z_out divides the drive by 1 + Z_out/Z_in. That turns the phase back by Z_out/(3R). With the 9.4 Ω of the extracted drivers at tt ("Driver pair", section Results) and R = 32 kΩ, it is 5.6 mdeg, and the two parts add up to 118.7 mdeg, 1.6 % below the bench. A chain of twice the delay would be off by a factor of 2, and an inverted drive by 180°.
+
+### Results
+
+These figures come from `signoff sim signoff/wien_bridge.toml drive` on the extracted block on 19 December 2026, with the decks of the commit that adds this note.
+
+| corner | lag at −40 C | lag at 27 C | lag at 85 C | drift_mdeg |
+|---|---|---|---|---|
+| tt, 3.3 V | 110.53 | 120.60 | 130.66 | 20.13 |
+| ss, 3.0 V | 129.52 | 141.32 | 152.85 | 23.33 |
+| ff, 3.6 V | 97.56 | 106.09 | 114.79 | 17.23 |
+
+All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to the 0.17 mdeg/K of "cavlet architecture", section Sensor bridge. The stretch row drive_drift asks for at most 4 mdeg, which the reference's drivers reach, and our chains miss it by a factor of 4 to 6 at every corner. The row is printed and stays on the pending list with these figures. The sensor does not depend on it being met, since the trim words and the Verilog-A model take the lag at each temperature from this bench. Each corner's run took about 70 s of wall time for its three points on a busy machine.
+
+## Summed phase
+
+The trim words, the Verilog-A model and this check all form the sensor phase in one place, `sensor_phase_deg` in `cavlet/sensor_phase.py`. It takes the bridge phase at a temperature and subtracts the drive lag at that temperature, which it reads from a lag table by straight-line interpolation. It refuses a temperature outside the table rather than extrapolate.
+
+The row summed_phase holds that sum against the whole block. `benches/summed.py` is a command bench on the extracted wien_bridge and wien_core, and signoff runs it at −40, 27 and 85 C at tt. At each temperature it runs three decks in turn.
+
+| deck | what it gives |
+|---|---|
+| `benches/sweep.sp`, with its loop cut to the run's temperature | the bridge phase of wien_core at 500 kHz |
+| `benches/drive.sp` as it stands | the lag table at −40, 27 and 85 C |
+| `benches/summed.sp` | the phase of the fundamental of I(OUTP) − I(OUTN) against CKP − CKN, over six periods after four settling periods |
+
+It prints error_mdeg, the transient's phase less the sum, and the row holds it within ±5 mdeg. Because the sum reads its lag from the drive deck, a drive deck stuck at one temperature shows up here. The planted fault stuck_drive_temperature pins the deck's loop to 27 C, so at −40 and 85 C the sum takes the lag of 27 C, about 10 mdeg off. The row runs at tt only, because the trim study and the Verilog-A model take the sum at the typical corner.
+
+### Settling
+
+The long transient needs more settling than the drive deck, since the output currents carry the bridge's own time constant of about 0.84 µs. We ran signoff's deck at tt by hand for twelve periods from the settled start (not committed) and took the phase over six periods from each start. Starting after two periods gave −2518.12 mdeg, after three −2519.51, after four −2519.64, and after five and six −2519.65. So four settling periods leave 0.014 mdeg. Single periods from the fifth on agree within 0.002 mdeg.
+
+### Results
+
+These figures come from `signoff sim signoff/wien_bridge.toml summed --corner tt` on 19 December 2026.
+
+| temperature | bridge phase | drive lag | sum | transient | error_mdeg |
+|---|---|---|---|---|---|
+| −40 C | −2.0352° | 110.53 mdeg | −2.1458° | −2.1473° | −1.55 |
+| 27 C | −2.3975° | 120.60 mdeg | −2.5181° | −2.5196° | −1.54 |
+| 85 C | −2.8202° | 130.66 mdeg | −2.9509° | −2.9524° | −1.52 |
+
+The sum and the transient agree within 1.6 mdeg, against the ±5 mdeg of the row. The error hardly moves with temperature, so the trim takes it out with the offset. We traced part of it. An AC run of the whole block with ideal sources on DP and DN (by hand at tt and 27 C, with the drivers' clocks held static, not committed) gives a bridge phase of −2399.83 mdeg, 2.3 mdeg below wien_core on its own. That is the wiring of the block around the core, and a change of about 1 fF on a 10 pF capacitor would give it. We have not traced the remaining 0.8 mdeg, which has the other sign. One summed run at 27 C took 171 s of wall time on a machine running eight simulations at once, of which the sweep took 1 s, the drive deck 68 s and the long transient 102 s.
