@@ -117,3 +117,79 @@ The row judges the extracted block. These figures come from `signoff run signoff
 The highest figure, 34.40 µA at ff, is 66 % below the row's limit of 100 µA and 31 % below the 50 µA of the budget. One settled run of the extracted block at tt, three periods, takes 32.5 s in ngspice with one thread.
 
 The extracted block draws about 2.9 µA less than the schematic, although it carries wiring capacitance that the schematic lacks. The kit's MOS models take a parameter pre_layout, which is 1 by default and 0 in the extracted netlist. With pre_layout = 1 they add overlap and fringe capacitance that stands in for the layout's parasitics (lov grows by 10 nm on sg13_hv_nmos and by 24 nm on sg13_hv_pmos). We ran the signoff deck of the extracted block at tt by hand with pre_layout set to 1 on every device (not committed), which gave 38.34 µA, so the model's estimate is worth 4.7 µA here. That leaves about 1.8 µA for the extracted wiring and the drawn junctions. The hand check above uses the pre_layout = 1 overlap and comes to 30.8 µA, 8 % below the extracted figure.
+
+## Driver delay
+
+Each driver chain delays its clock by about 630 ps at tt on the way to the bridge. A delay that both chains share shifts the whole drive, and the drive bench is to measure it ("Design review", finding DR2). A difference between the chains shifts one half of the bridge against the other. Two rows of the specification judge it, and both allow 22 ps, which is 4 mdeg of phase at 500 kHz. delay_mismatch takes the mean plus and minus three sigma over 40 Monte Carlo samples at tt, and delay_skew takes the magnitude without mismatch at every corner, where only the layout can set it.
+
+### Bench
+
+`benches/delay.sp` drives the block as the power bench does, with complementary clocks from 0 to VDD at 500 kHz with 1 ns edges, and holds OUTP and OUTN at VDD/2 through 0 V sources. It takes each delay between the crossings of VDD/2 by a clock and by DP or DN, which the top cell labels. Both chains are non-inverting. CKP rises as CKN falls, so the first edge gives the rise delay of the P chain and the fall delay of the N chain, and the edge half a period later gives the other two. The deck prints four figures.
+
+| figure | what it is |
+|---|---|
+| delay_p_ps | mean of the rise and fall delay from CKP to DP |
+| delay_n_ps | mean of the rise and fall delay from CKN to DN |
+| mismatch_ps | delay_p_ps minus delay_n_ps, with its sign |
+| skew_ps | magnitude of mismatch_ps |
+
+It also prints the four single delays p_rise, p_fall, n_rise and n_fall in seconds. Each comes from one meas statement that runs from trigger to target. ngspice passes a meas result on rounded to seven digits, so a crossing time a microsecond into the run keeps only whole picoseconds, and the difference of two such times is no finer. A first draft of the bench subtracted crossing times, and its Monte Carlo figures came out in whole picoseconds.
+
+### Settled start and length
+
+The deck starts the bridge as the power bench does, with XP and XN set by `.ic` to their levels in the periodic steady state (section Supply current, Settled start). The chains themselves need no settling. Between edges every node of a chain rests at a rail, which is also where the operating point puts it, so the first edge after the start finds a chain as every later edge does. The bridge loads DP and DN through R_s of about 32 kΩ, which barely changes the edges. The deck therefore measures the first period, with `settle_periods` at 0, and the run lasts one period, 2 µs.
+
+We checked this with the bench's tolerances (next section). Settling one or three periods before the measured one moved each figure by at most 0.004 ps at tt, and three periods moved them by at most 0.009 ps at ss and ff. Dropping the `.ic` altogether moved the mismatch at tt by 0.001 ps. We keep it so that the delay and power benches start from the same state.
+
+### Accuracy
+
+The Monte Carlo spread of the mismatch is a few picoseconds, so the crossings have to be right to a fraction of one. The timestep is what limits them ("Driver pair", section Simulation time). At the default tolerances of ngspice (reltol = 1e-3, trtol = 7) the error control lets the steps through an edge grow too long, and the delays come out 10 ps short at tt and 12 to 13 ps short at ss. A finer maximum step cures that only slowly and not steadily. From 1 ns down to 0.2 ns the delays hardly move, at 0.1 ns and 50 ps they climb by 4 and 5 ps, and at 20 ps they are still 0.2 ps long after 16 minutes of run time. The mismatch wanders between −1.13 and −1.43 ps on the way.
+
+Tighter tolerances work far better. The reference below ran with reltol = 1e-6, trtol = 1 and a 0.1 ns maximum step. With reltol = 1e-5 and trtol = 1 the figures lie within 0.05 ps of it at every corner, and the maximum step no longer matters, so the bench allows 10 ns between edges. With reltol = 1e-4 and trtol = 1 the run is a little cheaper, but the delays at ss come out 0.27 ps short. All runs in the table are of the extracted block at tt with Gear's method, made from the deck that signoff wrote and changed by hand (not committed). Wall times are for one ngspice thread on a machine that other simulations shared, and repeats of the bench's own run took 5.3 to 7.8 s.
+
+| maximum step | tolerances | settled periods | delay_p_ps | delay_n_ps | mismatch_ps | wall time |
+|---|---|---|---|---|---|---|
+| 1 ns | default | 1 | 617.65 | 618.85 | −1.200 | 21 s |
+| 1 ns | default | 0 | 617.89 | 619.20 | −1.307 | 12 s |
+| 1 ns | default | 3 | 617.66 | 618.86 | −1.199 | 46 s |
+| 0.5 ns | default | 1 | 617.73 | 619.04 | −1.314 | 39 s |
+| 0.2 ns | default | 1 | 617.87 | 619.00 | −1.132 | 99 s |
+| 0.1 ns | default | 1 | 621.58 | 622.84 | −1.260 | 201 s |
+| 50 ps | default | 1 | 626.50 | 627.93 | −1.432 | 363 s |
+| 20 ps | default | 1 | 627.91 | 629.08 | −1.174 | 970 s |
+| 1 ns | reltol 1e-4, trtol 1 | 1 | 627.53 | 628.76 | −1.224 | 26 s |
+| 10 ns | reltol 1e-4, trtol 1 | 0 | 627.54 | 628.77 | −1.227 | 5.0 s |
+| 10 ns | reltol 1e-5, trtol 1 (bench) | 0 | 627.65 | 628.89 | −1.234 | 7.8 s |
+| 0.1 ns | reltol 1e-6, trtol 1 (reference) | 0 | 627.68 | 628.91 | −1.231 | 99 s |
+
+The mismatch suffers far less than the delays, because both chains switch at the same edges and share the steps. At tt the default tolerances put it within 0.03 ps of the reference, but at ss it is 0.59 ps off. The next table gives each setting's error against the reference at every corner, as delay_p_ps, delay_n_ps and mismatch_ps in ps. The first setting is the bench's first draft, one settling period and a 1 ns step at the default tolerances. At ss and ff it ran on another extraction of the block, whose nets Magic named differently, and two extractions give figures about 0.01 ps apart.
+
+| corner | reference | 1 ns, default | 10 ns, reltol 1e-4, trtol 1 | 10 ns, reltol 1e-5, trtol 1 (bench) |
+|---|---|---|---|---|
+| tt | 627.68, 628.91, −1.231 | −10.03, −10.06, +0.031 | −0.14, −0.14, +0.004 | −0.025, −0.023, −0.002 |
+| ss | 797.02, 798.25, −1.226 | −12.68, −12.09, −0.591 | −0.27, −0.27, −0.007 | −0.044, −0.044, 0.000 |
+| ff | 506.49, 507.70, −1.204 | −7.06, −6.99, −0.078 | −0.08, −0.07, −0.014 | −0.017, −0.015, −0.002 |
+
+### Results
+
+These figures come from `signoff sim -j 4 signoff/wien_bridge.toml delay` on 19 December 2026, on the commit that adds this note. The command runs the three corners and the 40 Monte Carlo samples at tt on the extracted block. The schematic column comes from `signoff sim signoff/wien_bridge.toml delay --schematic --samples 0` on the same day.
+
+| corner | delay_p_ps | delay_n_ps | mismatch_ps | skew_ps | schematic, delay and mismatch |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 627.65 | 628.89 | −1.235 | 1.235 | 722.38, −0.0010 |
+| ss, 3.0 V, 85 C | 796.98 | 798.21 | −1.230 | 1.230 | 917.52, −0.0014 |
+| ff, 3.6 V, −40 C | 506.48 | 507.68 | −1.208 | 1.208 | 581.99, −0.0005 |
+
+| 40 samples at tt | mismatch_ps | delay_p_ps | delay_n_ps |
+|---|---|---|---|
+| mean | −1.05 | 627.93 | 628.98 |
+| sigma | 4.45 | 2.48 | 2.92 |
+| mean − 3 sigma | −14.41 | | |
+| mean + 3 sigma | 12.31 | | |
+| least and greatest sample | −12.85, 8.09 | | |
+
+delay_mismatch reports mean + 3 sigma, 12.31 ps, as its worst value. signoff fails a value that meets a lone maximum only by its sign, so the lower end counts by its magnitude, and that end is the larger, 14.41 ps, which is 35 % below the limit. The skew is at most 1.24 ps, 94 % below it. `signoff run signoff/wien_bridge.toml --only spec -v` on the same commit gave 12.313 ps for delay_mismatch, with a lower end of −14.412 ps, and 1.233 ps for delay_skew at tt, which agree with the table within 0.003 ps.
+
+The schematic is symmetric and gives a mismatch of 0.0014 ps or less, so the 1.2 ps of the extracted block comes from the layout. There the N chain is slower on both edges, by 0.94 ps on the rise and 1.53 ps on the fall at tt. We have not traced which part of the layout sets this. The schematic is also 95 ps slower at tt. Its models carry pre_layout = 1, which adds overlap capacitance (section Supply current, Results), and the extracted block with pre_layout set to 1 on every device gives 812.4 ps (by hand, not committed). Against that, the extracted wiring and drawn junctions add about 90 ps.
+
+Run one at a time on one ngspice thread, the bench took 5.0 to 5.8 s at each corner and in a Monte Carlo sample, and up to 7.8 s with other simulations beside it. The sim command above ran the extraction and the 43 transients in 72 s on four cores, with 269 s of processor time. The first draft with a 1 ns step and one settling period took 21 s a run.
