@@ -194,6 +194,39 @@ The schematic is symmetric and gives a mismatch of 0.0014 ps or less, so the 1.2
 
 Run one at a time on one ngspice thread, the bench took 5.0 to 5.8 s at each corner and in a Monte Carlo sample, and up to 7.8 s with other simulations beside it. The sim command above ran the extraction and the 43 transients in 72 s on four cores, with 269 s of processor time. The first draft with a 1 ns step and one settling period took 21 s a run.
 
+### Hand check of the mismatch
+
+The two chains are identical, so only the random mismatch of their 16 transistors separates them. We estimated its σ from the kit's mismatch parameters and the delay sensitivity of each device, and held the Monte Carlo figure against it.
+
+The kit's section mos_tt_mismatch replaces sg13_hv_nmos and sg13_hv_pmos by versions whose inner PSP instance draws four numbers. Every instance draws its own set, and in the extracted block every finger is an instance.
+
+| drawn | σ | nmos | pmos |
+|---|---|---|---|
+| threshold shift delvto | A/√(W·L) | A = 7 mV·µm | A = 4.5 mV·µm |
+| mobility factor factuo | B/√(W·L) | B = 0.5 %·µm | B = 0.4 %·µm |
+| channel length l | 3 nm at any size | | |
+| channel width w | 3 nm at any size | | |
+
+The length draw does not shrink with area. At 3 nm on L = 0.45 µm (nmos) and 0.40 µm (pmos) it changes every channel by about 0.7 %, and it turns out to be the largest term. It does shrink with the finger count, because each finger draws its own length.
+
+We simulated the schematic of driver_pair at tt with the schematic of wien_core and 200 fF of wiring on each output, which gave stage delays of 274 to 282 ps, 191 to 203 ps, 175 to 179 ps and 75 to 82 ps (falling and rising output) and a chain delay of 730 ps. For each device we then moved one drawn parameter with `alter` on the inner PSP instance and took the change of that chain's mean delay. A 20 mV source in series with a gate gave the same threshold sensitivity within 1 %. Each device's contribution is its sensitivity times the kit's σ, and the contributions add as squares. The difference of two chains that draw independently is √2 times one chain.
+
+| terms | σ of one chain | σ of the difference | 3σ of the difference |
+|---|---|---|---|
+| threshold only, alpha-power law | 0.67 ps | 0.94 ps | 2.8 ps |
+| threshold only, simulated sensitivities | 0.78 ps | 1.10 ps | 3.3 ps |
+| threshold and mobility | 1.06 ps | 1.51 ps | 4.5 ps |
+| all four, one draw a device (schematic) | 3.11 ps | 4.39 ps | 13.2 ps |
+| all four, one length draw a finger (extracted) | 2.72 ps | 3.85 ps | 11.6 ps |
+
+The length draws of the small early stages dominate. The pmos of stage 2 leads with 1.74 ps a chain, since a longer channel slows its own edge and adds gate capacitance to stage 1. The last stage hardly counts for the threshold, because averaging rise and fall cancels most of it.
+
+The bench gives σ = 4.45 ps for the difference over 40 samples, 16 % above the 3.85 ps by hand, which leaves out the layout's wiring and uses the schematic's sensitivities. With 40 samples the bench's own σ is uncertain by about 11 %. As a check of the summing, 40 samples of the schematic deck with mos_tt_mismatch (seeds 1 to 40) gave 4.35 ps against the 4.39 ps of the sum. A bench that lost the length and width draws would give about 1.5 ps, a third of the figure, and a factor of 2 either way would stand out against the hand value.
+
+The plan's target of 7 ps at 3σ assumed threshold mismatch only ("cavlet architecture", section Budgets). The length draw makes the design come out near 13 ps, still well inside the 22 ps of the row. Longer or wider devices in stages 1 and 2 would cut it, at the cost of a slower and larger first stage, which the plan keeps small so that the block is an ordinary load for the clock logic.
+
+These runs were made by hand on 19 December 2026 on the schematic netlist at tt, 3.3 V and 27 C, with one ngspice thread and a 5 ps maximum step (not committed). We did not run the sensitivities on the extracted netlist or at the other corners, and the rppd mismatch on DP and DN is left out.
+
 ## Drive lag
 
 The drivers are part of the signal path. A phase measured against the clocks CKP − CKN is the bridge phase less the lag of the drive DP − DN behind the clocks, so the lag has to be known over temperature before the trim words or the Verilog-A model can be formed. The sweep gives the bridge phase on wien_core with an ideal drive, and the drive bench gives the lag on the whole block.
@@ -225,7 +258,7 @@ The default tolerance moves the crossings by up to 16 ps, which is 3 mdeg. With 
 
 ### Hand check
 
-The mean of the two crossings of DP − DN, 628.2 ps at tt, is a lag of 628.2 ps × 360° × 500 kHz = 113.1 mdeg. The bench gives 120.6 mdeg, 6.6 % more, and most of the difference is the bridge loading the drivers. A half of the bridge presents Z_in = R(1 − j) + R/(1 + j) = 1.5·R·(1 − j) at f0, and the driver's output impedance Z_out divides the drive by 1 + Z_out/Z_in. That turns the phase back by Z_out/(3R). With the 9.4 Ω of the extracted drivers at tt ("Driver pair", section Results) and R = 32 kΩ, it is 5.6 mdeg, and the two parts add up to 118.7 mdeg, 1.6 % below the bench. A chain of twice the delay would be off by a factor of 2, and an inverted drive by 180°.
+The delay bench gives a mean delay of 627.65 ps for the P chain and 628.89 ps for the N chain at tt (section Driver delay, Results). Their average of 628.27 ps is a lag of 628.27 ps × 360° × 500 kHz = 113.1 mdeg. The drive bench gives 120.6 mdeg, 6.6 % more, and most of the difference is the bridge loading the drivers. A half of the bridge presents Z_in = R(1 − j) + R/(1 + j) = 1.5·R·(1 − j) at f0, and the driver's output impedance Z_out divides the drive by 1 + Z_out/Z_in. That turns the phase back by Z_out/(3R). With the 9.4 Ω of the extracted drivers at tt ("Driver pair", section Results) and R = 32 kΩ, it is 5.6 mdeg, and the two parts add up to 118.7 mdeg, 1.6 % below the bench. A chain of twice the delay would be off by a factor of 2, and an inverted drive by 180°.
 
 ### Results
 
