@@ -15,12 +15,14 @@ that wires the two arrays as the bridge, the ac bench that measures f0 on
 wien_core and prints its phase against the bridge model, the bridge model
 itself, the sweep bench with its fit, the driver_pair cell (the two
 four-stage inverter chains) with its zout output impedance bench, the whole
-block wien_bridge with its supply ring and its power bench, the guard-ring
-check run by ``make check-rings``, the array check run by ``make
-check-arrays``, the planted faults no_guard_ring, no_dummies, cap_half,
-driver_narrow and stuck_temperature, and the wien_bridge signoff
-configuration. The delay and drive benches, the Verilog-A model and the CACE
-runs are not built yet. The floorplan of the whole block is in the design
+block wien_bridge with its supply ring and its power, delay and drive
+benches, the summed bench that holds the bridge phase less the drive lag
+against one long transient of the block, the guard-ring check run by ``make
+check-rings``, the array check run by ``make check-arrays``, the planted
+faults no_guard_ring, no_dummies, cap_half, driver_narrow,
+stuck_temperature and stuck_drive_temperature, and the wien_bridge signoff
+configuration. The Verilog-A model, the trim study and the CACE runs are not
+built yet. The floorplan of the whole block is in the design
 notes "Floorplan of the sensor bridge", the block itself in "Sensor bridge
 block", and the model and sweep in "Bridge model and temperature sweep".
 
@@ -75,10 +77,18 @@ First review
      - The drive bench at tt, ss and ff, va on wien_bridge at −40, 27 and
        85 C, and the summed phase against one long transient of wien_bridge
        at 27 C with at least six settled periods.
-     - Not built yet. The drivers and the whole block wien_bridge are
-       drawn and extracted with "rc", but there is no drive bench,
-       Verilog-A model, va bench or long transient yet. Those will cover
-       it.
+     - Partly covered. The drive bench measures the lag of DP − DN behind
+       CKP − CKN on the extracted wien_bridge at −40, 27 and 85 C. At tt it
+       is 110.5, 120.6 and 130.7 mdeg, at ss 129.5 to 152.9 and at ff 97.6 to
+       114.8 (``signoff sim signoff/wien_bridge.toml drive``, 19 December
+       2026). The summed row holds the bridge phase of the sweep deck less
+       the lag of the drive deck against a transient of six settled periods
+       at −40, 27 and 85 C. At tt they agree within 1.56 mdeg against
+       ±5 mdeg, and ``signoff sim`` of the same bench at ss and ff gave
+       within 1.35 and 1.68 mdeg. The sum is formed by ``sensor_phase_deg`` in
+       ``cavlet/sensor_phase.py``, which the trim study and the Verilog-A
+       model are to use. The Verilog-A model and the va bench are not built,
+       so that part stays open.
    * - DR3
      - high
      - Magic extracts every driver finger as its own device, and 202 finger
@@ -322,8 +332,12 @@ next four pieces of work before they were filed.
        trim and the Verilog-A model.
      - A planted patch that pins the drive deck to 27 C must fail the
        summed-phase row.
-     - Not built yet. There is no drive bench, summed-phase row or planted
-       patch.
+     - Covered. The drive deck resets and then sets each of its three
+       temperatures. The summed row runs at −40, 27 and 85 C through ``at``
+       and takes its lag table from the drive deck itself. The planted fault
+       stuck_drive_temperature pins the deck's loop to 27 C, and the row
+       must fail at −40 and 85 C, where the sum then takes a lag about
+       10 mdeg off.
    * - DR13
      - low
      - The kit narrows rhigh twice, by 40 nm in the subcircuit and by

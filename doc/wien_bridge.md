@@ -223,7 +223,7 @@ The length draws of the small early stages dominate. The pmos of stage 2 leads w
 
 The bench gives σ = 4.45 ps for the difference over 40 samples, 16 % above the 3.85 ps by hand, which leaves out the layout's wiring and uses the schematic's sensitivities. With 40 samples the bench's own σ is uncertain by about 11 %. As a check of the summing, 40 samples of the schematic deck with mos_tt_mismatch (seeds 1 to 40) gave 4.35 ps against the 4.39 ps of the sum. A bench that lost the length and width draws would give about 1.5 ps, a third of the figure, and a factor of 2 either way would stand out against the hand value.
 
-The plan's target of 7 ps at 3σ assumed threshold mismatch only ("cavlet architecture", section Budgets). The length draw makes the design come out near 13 ps, still well inside the 22 ps of the row. Longer or wider devices in stages 1 and 2 would cut it, at the cost of a slower and larger first stage, which the plan keeps small so that the block is an ordinary load for the clock logic.
+"cavlet architecture", section Budgets, sets a target of 7 ps at 3σ from the Pelgrom spread of the chain, and the threshold and mobility terms alone give 4.5 ps. The kit's length draw takes the design to about 13 ps, still well inside the 22 ps of the row. Longer or wider devices in stages 1 and 2 would cut it, at the cost of a slower and larger first stage, which the plan keeps small so that the block is an ordinary load for the clock logic.
 
 These runs were made by hand on 19 December 2026 on the schematic netlist at tt, 3.3 V and 27 C, with one ngspice thread and a 5 ps maximum step (not committed). We did not run the sensitivities on the extracted netlist or at the other corners, and the rppd mismatch on DP and DN is left out.
 
@@ -288,7 +288,7 @@ It prints error_mdeg, the transient's phase less the sum, and the row holds it w
 
 ### Settling
 
-The long transient needs more settling than the drive deck, since the output currents carry the bridge's own time constant of about 0.84 µs. We ran signoff's deck at tt by hand for twelve periods from the settled start (not committed) and took the phase over six periods from each start. Starting after two periods gave −2518.12 mdeg, after three −2519.51, after four −2519.64, and after five and six −2519.65. So four settling periods leave 0.014 mdeg. Single periods from the fifth on agree within 0.002 mdeg.
+The long transient needs more settling than the drive deck, since the output currents carry the bridge's own time constant of about 0.84 µs. We ran signoff's deck at tt by hand for twelve periods from the settled start (not committed) and took the phase over six periods from each start. Starting after two periods gave −2518.12 mdeg, after three −2519.51, after four −2519.64, and after five and six −2519.65. So four settling periods leave 0.014 mdeg. Single periods from the fifth on agree within 0.002 mdeg. The same run with the step held to 0.25 ns took 353 s and gave −2519.88 mdeg after four periods, 0.24 mdeg below the bench's 1 ns step. A 10 ns step with trtol = 1, which serves the delay bench, moved the phase by 7.5 mdeg here, so the summed and drive decks keep the 1 ns step.
 
 ### Results
 
@@ -300,4 +300,6 @@ These figures come from `signoff sim signoff/wien_bridge.toml summed --corner tt
 | 27 C | −2.3975° | 120.60 mdeg | −2.5181° | −2.5196° | −1.54 |
 | 85 C | −2.8202° | 130.66 mdeg | −2.9509° | −2.9524° | −1.52 |
 
-The sum and the transient agree within 1.6 mdeg, against the ±5 mdeg of the row. The error hardly moves with temperature, so the trim takes it out with the offset. We traced part of it. An AC run of the whole block with ideal sources on DP and DN (by hand at tt and 27 C, with the drivers' clocks held static, not committed) gives a bridge phase of −2399.83 mdeg, 2.3 mdeg below wien_core on its own. That is the wiring of the block around the core, and a change of about 1 fF on a 10 pF capacitor would give it. We have not traced the remaining 0.8 mdeg, which has the other sign. One summed run at 27 C took 171 s of wall time on a machine running eight simulations at once, of which the sweep took 1 s, the drive deck 68 s and the long transient 102 s.
+The sum and the transient agree within 1.6 mdeg at tt, against the ±5 mdeg of the row. The error hardly moves with temperature, so the trim takes it out with the offset. We traced part of it. An AC run of the whole block with ideal sources on DP and DN (by hand at tt and 27 C, with the drivers' clocks held static, not committed) gives a bridge phase of −2399.83 mdeg, 2.3 mdeg below wien_core on its own. That is the wiring of the block around the core, and a change of about 1 fF on a 10 pF capacitor would give it. We have not traced the remaining 0.8 mdeg, which has the other sign.
+
+The row runs at tt only, but we ran the bench at the other corners once with `signoff sim signoff/wien_bridge.toml summed --corner ss` and `--corner ff` on the same day. error_mdeg came to −1.35, −1.32 and −1.29 at ss and −1.68, −1.66 and −1.65 at ff, at −40, 27 and 85 C. One summed run at 27 C took 171 s of wall time on a machine running eight simulations at once, of which the sweep took 1 s, the drive deck 68 s and the long transient 102 s.
