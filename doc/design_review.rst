@@ -119,9 +119,17 @@ First review
        thread. With the block and its power bench in place, .ci/run on a
        clean clone of d02783a with an empty HOME took 244 s under
        ``taskset -c 0,1`` on 19 December 2026, of which the wien_bridge
-       run's checks took 183 s (spec 81 s, faults 56 s). The 43 delay
-       transients that the budget is mostly about do not exist yet, so the
-       row stays open until the timing covers them.
+       run's checks took 183 s (spec 81 s, faults 56 s). With the delay,
+       drive and summed benches and the stuck_drive_temperature fault in
+       place, .ci/run on a clean clone of 32320a9 with an empty HOME took
+       1463 s under ``taskset -c 0,1`` on 19 December 2026, of which the
+       wien_bridge run's checks took 1414 s (spec 658 s, faults 718 s). The
+       43 delay transients took 5.9 to 8.9 s each and 283 s together, with
+       reltol = 1e-5, trtol = 1 and a 10 ns maximum step. The summed bench
+       took 183 to 194 s for each of its three temperatures, and the drive
+       bench 65 s for each corner. On eight cores the run of c1780e3 took
+       814 s. The primitives, trim_rom and CACE runs of the budget do not
+       exist yet, so the row stays open until the timing covers them.
    * - DR4
      - medium
      - The area row judges the bounding box. A TopMetal1 track between MIM

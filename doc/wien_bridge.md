@@ -270,11 +270,11 @@ These figures come from `signoff sim signoff/wien_bridge.toml drive` on the extr
 | ss, 3.0 V | 129.52 | 141.32 | 152.85 | 23.33 |
 | ff, 3.6 V | 97.56 | 106.09 | 114.79 | 17.23 |
 
-All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to the 0.17 mdeg/K of "cavlet architecture", section Sensor bridge. The stretch row drive_drift asks for at most 4 mdeg, which the reference's drivers reach, and our chains miss it by a factor of 4 to 6 at every corner. The row is printed and stays on the pending list with these figures. The sensor does not depend on it being met, since the trim words and the Verilog-A model take the lag at each temperature from this bench. Each corner's run took about 70 s of wall time for its three points on a busy machine.
+All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to the 0.17 mdeg/K of "cavlet architecture", section Sensor bridge. The stretch row drive_drift asks for at most 4 mdeg, below which the reference keeps its whole driver delay, and our chains miss it by a factor of 4 to 6 at every corner. The row is printed and stays on the pending list with these figures. The sensor need not meet it, because the trim words and the Verilog-A model are to take the lag at each temperature from this bench. In the CI run of this commit on eight cores, each corner's run took 62 to 64 s for its three points.
 
 ## Summed phase
 
-The trim words, the Verilog-A model and this check all form the sensor phase in one place, `sensor_phase_deg` in `cavlet/sensor_phase.py`. It takes the bridge phase at a temperature and subtracts the drive lag at that temperature, which it reads from a lag table by straight-line interpolation. It refuses a temperature outside the table rather than extrapolate.
+This check forms the sensor phase in `sensor_phase_deg` of `cavlet/sensor_phase.py`, the one place where the trim study and the Verilog-A model are to form it too. It takes the bridge phase at a temperature and subtracts the drive lag at that temperature, which it reads from a lag table by straight-line interpolation. It refuses a temperature outside the table rather than extrapolate.
 
 The row summed_phase holds that sum against the whole block. `benches/summed.py` is a command bench on the extracted wien_bridge and wien_core, and signoff runs it at −40, 27 and 85 C at tt. At each temperature it runs three decks in turn.
 
@@ -284,7 +284,7 @@ The row summed_phase holds that sum against the whole block. `benches/summed.py`
 | `benches/drive.sp` as it stands | the lag table at −40, 27 and 85 C |
 | `benches/summed.sp` | the phase of the fundamental of I(OUTP) − I(OUTN) against CKP − CKN, over six periods after four settling periods |
 
-It prints error_mdeg, the transient's phase less the sum, and the row holds it within ±5 mdeg. Because the sum reads its lag from the drive deck, a drive deck stuck at one temperature shows up here. The planted fault stuck_drive_temperature pins the deck's loop to 27 C, so at −40 and 85 C the sum takes the lag of 27 C, about 10 mdeg off. The row runs at tt only, because the trim study and the Verilog-A model take the sum at the typical corner.
+It prints error_mdeg, the transient's phase less the sum, and the row holds it within ±5 mdeg. Because the sum reads its lag from the drive deck, a drive deck stuck at one temperature shows up here. The planted fault stuck_drive_temperature pins the deck's loop to 27 C, so at −40 and 85 C the sum takes the lag of 27 C, about 10 mdeg off. In the CI run of this commit the fault gave +8.52 mdeg at −40 C and −11.57 mdeg at 85 C, and the row caught it. The row runs at tt only, because the trim study and the Verilog-A model take the sum at the typical corner.
 
 ### Settling
 
