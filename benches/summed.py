@@ -1,4 +1,4 @@
-"""summed: the whole block's phase in one long transient against the bridge phase plus the drive lag."""
+"""summed: the whole block's phase in one long transient against the bridge phase and the drive lag."""
 
 import math
 import os
@@ -26,7 +26,7 @@ DRIVE_HZ = 500e3
 TRANSIENT_NOTES = r"Warning: singular matrix"
 
 
-def deck_text(template, header, netlist, netlist_text, title=None):
+def deck_text(template, header, netlist, netlist_text):
     """A deck of the project's with signoff's header and netlist put in, as signoff does for a plain deck.
 
     Probes of inner nets are written as in the schematic (xdut.xcore.xp). In the flat
@@ -47,7 +47,7 @@ def deck_text(template, header, netlist, netlist_text, title=None):
         return f"xdut.{flat}" if "." in path and flat.lower() in nodes else found[0]
 
     body = [re.sub(r"xdut\.([\w.]+)", probe, line) for line in body]
-    return "\n".join([title or lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
 def sweep_at(text, celsius):
