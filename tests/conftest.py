@@ -2,6 +2,8 @@ import os
 import subprocess
 from pathlib import Path
 
+from cavlet.technology import LAYERS
+
 # One thread for the bridge model's solves, as for every simulation. numpy reads
 # these when it is first imported, which is after this file.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -23,3 +25,22 @@ def run_klayout(arguments, scratch):
                           capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr
     return done.stdout
+
+
+def build_cell(name, folder):
+    """One cell drawn by the layout build into folder, with what the build printed."""
+    output = folder / f"{name}.gds"
+    printed = run_klayout(["-rd", f"cell={name}", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")],
+                          folder)
+    return output, printed
+
+
+def labels(layout, cell):
+    """The texts on label layers of one cell, each with its metal and place."""
+    found = {}
+    for name, (number, datatype) in LAYERS.items():
+        if name.endswith(".label"):
+            for shape in cell.shapes(layout.layer(number, datatype)).each():
+                if shape.is_text():
+                    found.setdefault(shape.text_string, []).append((name[:-len(".label")], shape.dtext.x, shape.dtext.y))
+    return found

@@ -9,7 +9,7 @@ import pytest
 from cavlet import cmim_array
 from cavlet.checks.centroid import LIMIT_NM, judge, main
 from cavlet.technology import LAYERS
-from conftest import run_klayout
+from conftest import build_cell, run_klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -55,9 +55,7 @@ layout.write(output)
 
 
 def build(folder, cell):
-    output = folder / f"{cell}.gds"
-    run_klayout(["-rd", f"cell={cell}", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")], folder)
-    return output
+    return build_cell(cell, folder)[0]
 
 
 def build_variant(folder, script, **values):

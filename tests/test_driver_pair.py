@@ -8,7 +8,7 @@ import pytest
 from cavlet import primitives
 from cavlet.driver_pair import BLOCK_WIDTH, STAGES
 from cavlet.technology import LAYERS
-from conftest import run_klayout
+from conftest import build_cell, labels, run_klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWN = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "NWell", "pSD"]
@@ -32,9 +32,7 @@ layout.write(output)
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """driver_pair drawn by the layout build, flattened, in a folder of its own."""
-    folder = tmp_path_factory.mktemp("driver_pair")
-    output = folder / "driver_pair.gds"
-    run_klayout(["-rd", "cell=driver_pair", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")], folder)
+    output, _ = build_cell("driver_pair", tmp_path_factory.mktemp("driver_pair"))
     layout = db.Layout()
     layout.read(str(output))
     top = layout.cell("driver_pair")
@@ -64,11 +62,7 @@ def test_every_finger_is_one_gate(built):
 
 def test_ports_are_labelled_in_the_top_cell(built):
     layout, top = built
-    labels = set()
-    for name, (number, datatype) in LAYERS.items():
-        if name.endswith(".label"):
-            labels |= {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
-    assert labels == {"CKP", "CKN", "DP", "DN", "VDD", "VSS"}
+    assert set(labels(layout, top)) == {"CKP", "CKN", "DP", "DN", "VDD", "VSS"}
 
 
 def test_schematic_has_the_stage_sizes_of_the_layout(tmp_path):

@@ -7,7 +7,7 @@ import pytest
 
 from cavlet.technology import LAYERS
 from cavlet.wien_bridge import matched
-from conftest import run_klayout
+from conftest import build_cell, labels
 
 ROOT = Path(__file__).resolve().parents[1]
 WIRES = re.compile(r"^wien_bridge: DP ([\d.]+) um, DN ([\d.]+) um of Metal4 from driver output to core input$", re.MULTILINE)
@@ -18,28 +18,15 @@ DIRECTIONS = {"CKP": "in", "CKN": "in", "OUTP": "out", "OUTN": "out", "VDD": "in
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """wien_bridge drawn by the layout build into a folder of its own, with what the build printed."""
-    folder = tmp_path_factory.mktemp("wien_bridge")
-    output = folder / "wien_bridge.gds"
-    printed = run_klayout(["-rd", "cell=wien_bridge", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")],
-                          folder)
+    output, printed = build_cell("wien_bridge", tmp_path_factory.mktemp("wien_bridge"))
     layout = db.Layout()
     layout.read(str(output))
     return layout, layout.cell("wien_bridge"), printed
 
 
-def texts(layout, cell):
-    found = {}
-    for name, (number, datatype) in LAYERS.items():
-        if name.endswith(".label"):
-            for shape in cell.shapes(layout.layer(number, datatype)).each():
-                if shape.is_text():
-                    found.setdefault(shape.text_string, []).append((name[:-len(".label")], shape.dtext.x, shape.dtext.y))
-    return found
-
-
 def pin_boxes(layout, cell, name):
     boxes = []
-    for metal, x, y in texts(layout, cell)[name]:
+    for metal, x, y in labels(layout, cell)[name]:
         for shape in cell.shapes(layout.layer(*LAYERS[f"{metal}.pin"])).each():
             if shape.dbbox().contains(db.DPoint(x, y)):
                 boxes.append(shape.dbbox())
@@ -59,7 +46,7 @@ def test_driver_wires_are_equal(built):
 
 def test_ports_and_probes_are_labelled_in_the_top_cell(built):
     layout, top, _ = built
-    assert set(texts(layout, top)) == {*PORTS, "DP", "DN", "XP", "XN"}
+    assert set(labels(layout, top)) == {*PORTS, "DP", "DN", "XP", "XN"}
 
 
 @pytest.mark.parametrize("name, edges", [

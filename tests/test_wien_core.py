@@ -5,9 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cavlet.technology import LAYERS
 from cavlet.wien_core import PAIRS, TERMINALS, Router
-from conftest import run_klayout
+from conftest import build_cell, labels
 
 ROOT = Path(__file__).resolve().parents[1]
 LENGTHS = re.compile(r"^wien_core: (\w+) ([\d.]+) um, (\w+) ([\d.]+) um of channel wire$", re.MULTILINE)
@@ -16,11 +15,7 @@ LENGTHS = re.compile(r"^wien_core: (\w+) ([\d.]+) um, (\w+) ([\d.]+) um of chann
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """wien_core drawn by the layout build into a folder of its own, with what the build printed."""
-    folder = tmp_path_factory.mktemp("wien_core")
-    output = folder / "wien_core.gds"
-    printed = run_klayout(["-rd", "cell=wien_core", "-rd", f"output={output}", "-r", str(ROOT / "scripts/build_layout.py")],
-                          folder)
-    return output, printed
+    return build_cell("wien_core", tmp_path_factory.mktemp("wien_core"))
 
 
 def test_both_halves_get_the_same_channel_wire(built):
@@ -36,11 +31,7 @@ def test_ports_and_probes_are_labelled_in_the_top_cell(built):
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell("wien_core")
-    labels = set()
-    for name, (number, datatype) in LAYERS.items():
-        if name.endswith(".label"):
-            labels |= {shape.text_string for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()}
-    assert labels == {"DP", "DN", "OUTP", "OUTN", "VSS", "XP", "XN"}
+    assert set(labels(layout, top)) == {"DP", "DN", "OUTP", "OUTN", "VSS", "XP", "XN"}
 
 
 def test_schematic_joins_the_resistor_ends_that_the_layout_joins(tmp_path):
