@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from cavlet.command_bench import BenchError, check_ports, run_ngspice, settings
-from cavlet.sensor_phase import PhaseError, drive_lags, phase_of_run, sensor_phase_deg
+from cavlet.sensor_phase import PhaseError, drive_lags, sensor_phase_deg, table_phase
 from cavlet.spice import SpiceError, wrdata_table
 
 BENCHES = Path(__file__).resolve().parent
@@ -17,7 +17,6 @@ TRANSIENT_DECK = BENCHES / "summed.sp"
 
 BRIDGE_PORTS = ["CKP", "CKN", "OUTP", "OUTN", "VDD", "VSS"]
 CORE_PORTS = ["DP", "DN", "OUTP", "OUTN", "VSS"]
-DRIVE_TEMPERATURES = (-40, 27, 85)
 DRIVE_HZ = 500e3
 
 # The first operating point of the extracted block can warn of a singular matrix at a
@@ -50,12 +49,18 @@ def deck_text(template, header, netlist, netlist_text):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
-def sweep_at(text, celsius):
-    """The sweep deck at one temperature: its loop runs over that temperature alone."""
+def loop_at(text, celsius, template):
+    """A deck whose temperature loop runs over the one temperature of this run."""
     loop = re.compile(r"(?m)^(\s*foreach\s+celsius)\s+[-\d .]+$")
     if len(loop.findall(text)) != 1:
-        raise BenchError(f"{SWEEP_DECK}: no single 'foreach celsius' loop to run at {celsius:g} C")
+        raise BenchError(f"{template}: no single 'foreach celsius' loop to run at {celsius:g} C")
     return loop.sub(lambda found: f"{found[1]} {celsius:g}", text)
+
+
+def cut_deck(folder, template, header, netlist, netlist_text, celsius):
+    deck = folder / template.name
+    deck.write_text(loop_at(deck_text(template, header, netlist, netlist_text), celsius, template))
+    return deck
 
 
 def check_temperature(header, temperature):
@@ -80,21 +85,6 @@ def bridge_phase(text, celsius):
     return phase
 
 
-def transient_phase(text):
-    try:
-        rows = wrdata_table(text, ["time", "clock", "output"], "summed.data")
-    except SpiceError as error:
-        raise BenchError(str(error)) from None
-    if len(rows) < 2:
-        raise BenchError("summed.data: fewer than two time points")
-    times, clock, output = zip(*rows)
-    try:
-        periods = round((times[-1] - times[0]) * DRIVE_HZ)
-        return phase_of_run(times, output, clock), periods
-    except PhaseError as error:
-        raise BenchError(f"summed.data: {error}") from None
-
-
 def main():
     try:
         folder, header, netlist, vdd, temperature, init = settings(os.environ)
@@ -104,24 +94,19 @@ def main():
         netlist_text = netlist.read_text(errors="replace")
 
         # Bridge phase of wien_core, by the sweep deck
-        deck = folder / "sweep.sp"
-        if not SWEEP_DECK.is_file():
-            raise BenchError(f"{SWEEP_DECK}: no such file")
-        deck.write_text(sweep_at(deck_text(SWEEP_DECK, header, netlist, netlist_text), temperature))
+        deck = cut_deck(folder, SWEEP_DECK, header, netlist, netlist_text, temperature)
         bridge_deg = bridge_phase(run_ngspice(deck, init, ["sweep.data"])["sweep.data"], temperature)
 
-        # Drive lag, by the drive deck at its own temperatures
-        deck = folder / "drive.sp"
-        deck.write_text(deck_text(DRIVE_DECK, header, netlist, netlist_text))
-        names = [f"drive_{celsius:g}.data" for celsius in DRIVE_TEMPERATURES]
-        run_ngspice(deck, init, names, ignore=TRANSIENT_NOTES)
-        lags = drive_lags(folder, DRIVE_TEMPERATURES)
+        # Drive lag, by the drive deck
+        deck = cut_deck(folder, DRIVE_DECK, header, netlist, netlist_text, temperature)
+        run_ngspice(deck, init, [f"drive_{temperature:g}.data"], ignore=TRANSIENT_NOTES)
+        lags = drive_lags(folder, [temperature])
 
         # Whole block against its clocks
-        deck = folder / "summed.sp"
+        deck = folder / TRANSIENT_DECK.name
         deck.write_text(deck_text(TRANSIENT_DECK, header, netlist, netlist_text))
-        text = run_ngspice(deck, init, ["summed.data"], ignore=TRANSIENT_NOTES)["summed.data"]
-        transient_deg, periods = transient_phase(text)
+        run_ngspice(deck, init, ["summed.data"], ignore=TRANSIENT_NOTES)
+        transient_deg, periods = table_phase(folder / "summed.data", ["time", "clock", "output"])
 
         summed_deg = sensor_phase_deg(bridge_deg, temperature, lags)
     except (BenchError, PhaseError) as failure:

@@ -6,6 +6,7 @@ against the clocks is their difference, because the drive lags. The trim words, 
 Verilog-A model and the summed-phase row all take the sum from sensor_phase_deg.
 """
 
+import bisect
 import dataclasses
 import math
 from pathlib import Path
@@ -26,7 +27,7 @@ class PhaseError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class LagTable:
-    """Drive lag in millidegrees at a few temperatures, taken as straight between them."""
+    """Drive lag in millidegrees at one or more temperatures, taken as straight between them."""
 
     temperatures: tuple
     lags_mdeg: tuple
@@ -35,8 +36,8 @@ class LagTable:
         temperatures, lags = tuple(map(float, self.temperatures)), tuple(map(float, self.lags_mdeg))
         if len(temperatures) != len(lags):
             raise PhaseError(f"lag table: {len(temperatures)} temperatures but {len(lags)} lags")
-        if len(temperatures) < 2:
-            raise PhaseError("lag table: fewer than two temperatures")
+        if not temperatures:
+            raise PhaseError("lag table: no temperatures")
         if not all(map(math.isfinite, temperatures + lags)):
             raise PhaseError("lag table: a temperature or lag is not a finite number")
         if any(later <= earlier for earlier, later in zip(temperatures, temperatures[1:])):
@@ -49,14 +50,17 @@ class LagTable:
         low, high = self.temperatures[0], self.temperatures[-1]
         if not low - 1e-9 <= celsius <= high + 1e-9:
             raise PhaseError(f"lag table: {celsius:g} C is outside the table's {low:g} to {high:g} C")
-        for index in range(1, len(self.temperatures)):
-            if celsius <= self.temperatures[index] or index == len(self.temperatures) - 1:
-                left, right = self.temperatures[index - 1], self.temperatures[index]
-                share = (celsius - left) / (right - left)
-                return self.lags_mdeg[index - 1] + share * (self.lags_mdeg[index] - self.lags_mdeg[index - 1])
+        if len(self.temperatures) == 1:
+            return self.lags_mdeg[0]
+        index = min(max(bisect.bisect_left(self.temperatures, celsius), 1), len(self.temperatures) - 1)
+        left, right = self.temperatures[index - 1], self.temperatures[index]
+        share = (celsius - left) / (right - left)
+        return self.lags_mdeg[index - 1] + share * (self.lags_mdeg[index] - self.lags_mdeg[index - 1])
 
     @property
     def drift_mdeg(self):
+        if len(self.temperatures) < 2:
+            raise PhaseError("lag table: a drift needs two temperatures")
         return self.lags_mdeg[-1] - self.lags_mdeg[0]
 
 
@@ -83,22 +87,31 @@ def phase_of_run(times, signal, reference, frequency=DRIVE_HZ):
         raise PhaseError(str(error)) from None
 
 
-def drive_lag_mdeg(path):
-    """Lag of the drive behind the clocks in one table that the drive deck writes."""
+def table_phase(path, heading):
+    """Phase in degrees of a run's third column against its second, and its number of periods.
+
+    The table is one that a deck writes with wrdata, time first, keeping whole periods only.
+    """
     path = Path(path)
     if not path.is_file():
-        raise PhaseError(f"{path}: no such file, so the drive deck wrote no run here")
+        raise PhaseError(f"{path}: no such file, so the deck wrote no run here")
     try:
-        rows = wrdata_table(path.read_text(errors="replace"), DRIVE_HEADING, str(path))
+        rows = wrdata_table(path.read_text(errors="replace"), heading, str(path))
     except SpiceError as error:
         raise PhaseError(str(error)) from None
     if len(rows) < 2:
         raise PhaseError(f"{path}: fewer than two time points")
-    times, clock, drive = zip(*rows)
+    times, reference, signal = zip(*rows)
     try:
-        return -1000 * phase_of_run(times, drive, clock)
+        return phase_of_run(times, signal, reference), whole_periods(times)[1]
     except PhaseError as error:
         raise PhaseError(f"{path}: {error}") from None
+
+
+def drive_lag_mdeg(path):
+    """Lag of the drive behind the clocks in one table that the drive deck writes."""
+    phase, _ = table_phase(path, DRIVE_HEADING)
+    return -1000 * phase
 
 
 def drive_lags(folder, temperatures):

@@ -9,7 +9,7 @@ import pytest
 
 from cavlet.fundamental import WaveformError, fundamental, phase_deg
 from cavlet.sensor_phase import (LagTable, PhaseError, drive_lag_mdeg, drive_lags, phase_of_run, sensor_phase_deg,
-                                 whole_periods)
+                                 table_phase, whole_periods)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 500e3
@@ -115,12 +115,25 @@ def test_drift_keeps_its_sign(lags, drift):
     ((85, -40), (1.0, 2.0), "do not rise"),
     ((27, 27), (1.0, 2.0), "do not rise"),
     ((-40, 85), (1.0,), "2 temperatures but 1 lags"),
-    ((27,), (1.0,), "fewer than two"),
+    ((), (), "no temperatures"),
     ((-40, 85), (1.0, math.inf), "not a finite number"),
 ])
 def test_garbled_table_fails(temperatures, lags, message):
     with pytest.raises(PhaseError, match=message):
         LagTable(temperatures, lags)
+
+
+def test_one_point_table_gives_its_lag_there_only():
+    table = LagTable((27,), (120.0,))
+    assert table.at(27) == pytest.approx(120)
+    for celsius in (26.99, 27.01):
+        with pytest.raises(PhaseError, match="outside the table"):
+            table.at(celsius)
+
+
+def test_one_point_table_has_no_drift():
+    with pytest.raises(PhaseError, match="needs two temperatures"):
+        LagTable((27,), (120.0,)).drift_mdeg
 
 
 def test_lag_lowers_the_sensor_phase():
@@ -161,6 +174,13 @@ def write_drive(path, delay, periods=1, heading="time clock drive"):
 def test_drive_table_gives_its_lag(tmp_path):
     write_drive(tmp_path / "drive_27.data", 600e-12)
     assert drive_lag_mdeg(tmp_path / "drive_27.data") == pytest.approx(108.0, abs=1e-3)
+
+
+def test_table_gives_its_phase_and_period_count(tmp_path):
+    write_drive(tmp_path / "run.data", 600e-12, periods=2)
+    phase, periods = table_phase(tmp_path / "run.data", ["time", "clock", "drive"])
+    assert phase == pytest.approx(-0.108, abs=1e-6)
+    assert periods == 2
 
 
 @pytest.mark.parametrize("text, message", [

@@ -60,15 +60,16 @@ def test_deck_without_title_fails(tmp_path):
         summed.deck_text(template(tmp_path, "r1 a 0 1k\n"), "h.spice", "c.spice", FLAT)
 
 
-def test_sweep_runs_at_one_temperature():
-    text = summed.sweep_at((ROOT / "benches" / "sweep.sp").read_text(), -40)
+@pytest.mark.parametrize("deck", ["sweep.sp", "drive.sp"])
+def test_deck_runs_at_one_temperature(deck):
+    text = summed.loop_at((ROOT / "benches" / deck).read_text(), -40, deck)
     assert "foreach celsius -40\n" in text
     assert "85" not in text.split("foreach celsius", 1)[1].splitlines()[0]
 
 
-def test_sweep_without_its_loop_fails():
+def test_deck_without_its_loop_fails():
     with pytest.raises(summed.BenchError, match="no single 'foreach celsius' loop"):
-        summed.sweep_at("* sweep\nac lin 1 500k 500k\n", 27)
+        summed.loop_at("* sweep\nac lin 1 500k 500k\n", 27, "sweep.sp")
 
 
 @pytest.mark.parametrize("header, message", [
@@ -99,12 +100,6 @@ def test_bridge_phase_is_read():
 def test_wrong_bridge_table_fails(text, message):
     with pytest.raises(summed.BenchError, match=message):
         summed.bridge_phase(text, -40)
-
-
-def test_transient_of_part_periods_fails():
-    rows = "".join(f" {step * 1e-8:.6e} {1 if step % 100 < 50 else -1} 0.5\n" for step in range(151))
-    with pytest.raises(summed.BenchError, match="not a whole number"):
-        summed.transient_phase(" time clock output\n" + rows)
 
 
 # the command
