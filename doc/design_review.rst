@@ -128,7 +128,10 @@ First review
        reltol = 1e-5, trtol = 1 and a 10 ns maximum step. The summed bench
        took 183 to 194 s for each of its three temperatures, and the drive
        bench 65 s for each corner. On eight cores the run of c1780e3 took
-       814 s. The primitives, trim_rom and CACE runs of the budget do not
+       814 s. Since then the summed bench runs the drive deck at its own
+       temperature only, which took about 40 s off each of its runs, and
+       the two-core timing has not been repeated after that change. The
+       primitives, trim_rom and CACE runs of the budget do not
        exist yet, so the row stays open until the timing covers them.
    * - DR4
      - medium

@@ -281,7 +281,7 @@ The row summed_phase holds that sum against the whole block. `benches/summed.py`
 | deck | what it gives |
 |---|---|
 | `benches/sweep.sp`, with its loop cut to the run's temperature | the bridge phase of wien_core at 500 kHz |
-| `benches/drive.sp` as it stands | the lag table at −40, 27 and 85 C |
+| `benches/drive.sp`, with its loop cut to the run's temperature | the drive lag at that temperature |
 | `benches/summed.sp` | the phase of the fundamental of I(OUTP) − I(OUTN) against CKP − CKN, over six periods after four settling periods |
 
 It prints error_mdeg, the transient's phase less the sum, and the row holds it within ±5 mdeg. Because the sum reads its lag from the drive deck, a drive deck stuck at one temperature shows up here. The planted fault stuck_drive_temperature pins the deck's loop to 27 C, so at −40 and 85 C the sum takes the lag of 27 C, about 10 mdeg off. In the CI run of this commit the fault gave +8.52 mdeg at −40 C and −11.57 mdeg at 85 C, and the row caught it. The row runs at tt only, because the trim study and the Verilog-A model take the sum at the typical corner.
@@ -302,4 +302,4 @@ These figures come from `signoff sim signoff/wien_bridge.toml summed --corner tt
 
 The sum and the transient agree within 1.6 mdeg at tt, against the ±5 mdeg of the row. The error hardly moves with temperature, so the trim takes it out with the offset. We traced part of it. An AC run of the whole block with ideal sources on DP and DN (by hand at tt and 27 C, with the drivers' clocks held static, not committed) gives a bridge phase of −2399.83 mdeg, 2.3 mdeg below wien_core on its own. That is the wiring of the block around the core, and a change of about 1 fF on a 10 pF capacitor would give it. We have not traced the remaining 0.8 mdeg, which has the other sign.
 
-The row runs at tt only, but we ran the bench at the other corners once with `signoff sim signoff/wien_bridge.toml summed --corner ss` and `--corner ff` on the same day. error_mdeg came to −1.35, −1.32 and −1.29 at ss and −1.68, −1.66 and −1.65 at ff, at −40, 27 and 85 C. One summed run at 27 C took 171 s of wall time on a machine running eight simulations at once, of which the sweep took 1 s, the drive deck 68 s and the long transient 102 s.
+The row runs at tt only, but we ran the bench at the other corners once with `signoff sim signoff/wien_bridge.toml summed --corner ss` and `--corner ff` on the same day. error_mdeg came to −1.35, −1.32 and −1.29 at ss and −1.68, −1.66 and −1.65 at ff, at −40, 27 and 85 C. One summed run at 27 C took 141 s of wall time beside two other runs, of which the sweep took 1 s, the drive deck 26 s and the long transient 114 s. The ss and ff figures come from an earlier version of the bench that ran the drive deck at all three of its temperatures and used the lag at the run's temperature, which is the same point of the same deck.
