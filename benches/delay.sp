@@ -1,31 +1,11 @@
 * delay: clock to bridge input delay of both driver chains of wien_bridge and their difference
 
+.include block_stimulus.sp
+
 * Periods
-.param f_drive = 500k
-.param period = {1 / f_drive}
-.param edge = 1n
 .param settle_periods = 0
 .param measured_start = {settle_periods * period}
 .param stop = {(settle_periods + 1) * period}
-
-xdut ckp ckn outp outn vdd 0 wien_bridge
-vdd vdd 0 {vdd}
-
-* Complementary clocks
-vckp ckp 0 pulse(0 {vdd} 0 {edge} {edge} {period / 2 - edge} {period})
-vckn ckn 0 pulse({vdd} 0 0 {edge} {edge} {period / 2 - edge} {period})
-
-* Outputs at the virtual ground
-voutp outp 0 dc {vdd / 2}
-voutn outn 0 dc {vdd / 2}
-
-* Settled start
-* The same start as the power bench. The .ic puts XP and XN at their levels in the
-* periodic steady state at tt as CKP rises, and holds them through the operating
-* point only. The chains start from their DC state, which they also reach between
-* edges, so the first period is measured.
-.param start_x = 0.3961
-.ic v(xdut.xcore.xp) = {start_x * vdd} v(xdut.xcore.xn) = {(1 - start_x) * vdd}
 
 * At the default tolerances the error control lets the steps through an edge grow
 * so long that the delays come out 7 to 13 ps short, and a finer maximum step cures

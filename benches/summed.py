@@ -25,8 +25,16 @@ DRIVE_HZ = 500e3
 TRANSIENT_NOTES = r"Warning: singular matrix"
 
 
+def included_lines(path, template):
+    """The lines of a file that a deck includes, such as the block's stimulus."""
+    if not path.is_file():
+        raise BenchError(f"{template}: the included {path.name} is not beside it")
+    return path.read_text(errors="replace").splitlines()
+
+
 def deck_text(template, header, netlist, netlist_text):
-    """A deck of the project's with signoff's header and netlist put in, as signoff does for a plain deck.
+    """A deck of the project's with its includes read in and signoff's header and netlist put in,
+    as signoff does for a plain deck.
 
     Probes of inner nets are written as in the schematic (xdut.xcore.xp). In the flat
     extracted block the net is xcore_xp, so each probe takes the name that the netlist has.
@@ -36,7 +44,13 @@ def deck_text(template, header, netlist, netlist_text):
     lines = template.read_text(errors="replace").splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{template}: no title line")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    body = []
+    for line in lines[1:]:
+        included = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if included:
+            body += included_lines(template.parent / included[1], template)
+        elif line.strip().lower() != ".end":
+            body.append(line)
 
     nodes = {word.lower() for word in re.findall(r"[\w.\[\]]+", netlist_text)}
 

@@ -55,6 +55,19 @@ def test_deck_gets_header_and_netlist_after_its_title(tmp_path):
     assert lines == ["* title", '.include "h.spice"', '.include "c.spice"', "r1 a 0 1k", ".end"]
 
 
+def test_included_file_is_read_in(tmp_path):
+    (tmp_path / "stimulus.sp").write_text("* stimulus\n.ic v(xdut.xcore.xp) = 1\n")
+    path = template(tmp_path, "* t\n.include stimulus.sp\nr1 a 0 1k\n.end\n")
+    lines = summed.deck_text(path, "h.spice", "c.spice", FLAT).splitlines()
+    assert lines[3:6] == ["* stimulus", ".ic v(xdut.xcore_xp) = 1", "r1 a 0 1k"]
+
+
+def test_missing_included_file_fails(tmp_path):
+    path = template(tmp_path, "* t\n.include stimulus.sp\n.end\n")
+    with pytest.raises(summed.BenchError, match="the included stimulus.sp is not beside it"):
+        summed.deck_text(path, "h.spice", "c.spice", FLAT)
+
+
 def test_deck_without_title_fails(tmp_path):
     with pytest.raises(summed.BenchError, match="no title line"):
         summed.deck_text(template(tmp_path, "r1 a 0 1k\n"), "h.spice", "c.spice", FLAT)

@@ -50,7 +50,7 @@ The block draws its supply current through the two driver chains. Part of it cha
 
 ### Bench
 
-`benches/power.sp` drives CKP and CKN with complementary square waves from 0 to VDD at 500 kHz with 1 ns edges, and holds OUTP and OUTN at VDD/2 through 0 V sources, as the ac and sweep benches do. The row sets VDD to 3.3 V, so ss and ff run at 3.3 V with their own process and temperature. The deck prints two figures.
+`benches/power.sp` drives CKP and CKN with complementary square waves from 0 to VDD at 500 kHz with 1 ns edges, and holds OUTP and OUTN at VDD/2 through 0 V sources, as the ac and sweep benches do. These sources and the settled start below sit in `benches/block_stimulus.sp`, which the power, delay, drive and summed decks all include. The row sets VDD to 3.3 V, so ss and ff run at 3.3 V with their own process and temperature. The deck prints two figures.
 
 | figure | what it is |
 |---|---|
