@@ -50,7 +50,7 @@ def matched(lengths):
 
 def build(layout):
     cell = layout.create_cell("wien_bridge")
-    core = wien_core.build(layout)
+    core, channel = wien_core.draw(layout)
     drivers = driver_pair.build(layout)
     core_pins, driver_pins = pins_of(core), pins_of(drivers)
 
@@ -107,7 +107,7 @@ def build(layout):
         pin(cell, "Metal4", name, *side)
 
     # driver outputs rise on Metal4 to the core's input pins
-    length = {}
+    riser, to_array = {}, {}
     for name in ("DP", "DN"):
         _, output = single(driver_pins, name)
         _, target = single(core_pins, name)
@@ -117,9 +117,11 @@ def build(layout):
         if abs(x - centre(target)[0]) > 1e-6:
             raise RuntimeError(f"{name}: driver output at x = {x:.3f} um, core input at {centre(target)[0]:.3f} um")
         box(cell, "Metal4", x - WIRE / 2, y, x + WIRE / 2, target[3])
-        length[name] = centre(target)[1] - y
+        riser[name] = centre(target)[1] - y
+        to_array[name] = riser[name] + channel[name]
         label(cell, "Metal4", name, x, (y + centre(target)[1]) / 2)
-    matched(length)
+    matched(riser)
+    matched(to_array)
 
     # outputs drop from the core's pins across the straps and the ring to the bottom edge
     for name in ("OUTP", "OUTN"):
@@ -136,7 +138,8 @@ def build(layout):
             raise RuntimeError(f"wien_core has {len(found)} labels {name}")
         label(cell, "Metal4", name, found[0].x, found[0].y)
 
-    print(f"wien_bridge: DP {length['DP']:.2f} um, DN {length['DN']:.2f} um of Metal4 from driver output to core input")
+    print(f"wien_bridge: DP {riser['DP']:.2f} um, DN {riser['DN']:.2f} um of Metal4 from driver output to core input")
+    print(f"wien_bridge: DP {to_array['DP']:.2f} um, DN {to_array['DN']:.2f} um from driver output to the resistor array")
     # The cell still reports the empty box it had before the wiring went in until the layout is updated.
     layout.update()
     size = cell.dbbox()

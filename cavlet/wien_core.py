@@ -66,6 +66,11 @@ def top_plate_stack(cell, x, y):
 
 
 def build(layout):
+    return draw(layout)[0]
+
+
+def draw(layout):
+    """Draw the core, and give the channel wire length of each net with it."""
     cell = layout.create_cell("wien_core")
     capacitors = cmim_array.build(layout)
     resistors = rppd_array.build(layout)
@@ -175,4 +180,4 @@ def build(layout):
         print(f"wien_core: {one} {router.length[one]:.2f} um, {two} {router.length[two]:.2f} um of channel wire")
     size = cell.dbbox()
     print(f"wien_core: {size.width():.2f} um x {size.height():.2f} um")
-    return cell
+    return cell, router.length

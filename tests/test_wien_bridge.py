@@ -10,7 +10,9 @@ from cavlet.wien_bridge import matched
 from conftest import build_cell, labels
 
 ROOT = Path(__file__).resolve().parents[1]
-WIRES = re.compile(r"^wien_bridge: DP ([\d.]+) um, DN ([\d.]+) um of Metal4 from driver output to core input$", re.MULTILINE)
+RISERS = re.compile(r"^wien_bridge: DP ([\d.]+) um, DN ([\d.]+) um of Metal4 from driver output to core input$", re.MULTILINE)
+WHOLE = re.compile(r"^wien_bridge: DP ([\d.]+) um, DN ([\d.]+) um from driver output to the resistor array$", re.MULTILINE)
+CHANNEL = re.compile(r"^wien_core: DP ([\d.]+) um, DN ([\d.]+) um of channel wire$", re.MULTILINE)
 PORTS = ["CKP", "CKN", "OUTP", "OUTN", "VDD", "VSS"]
 DIRECTIONS = {"CKP": "in", "CKN": "in", "OUTP": "out", "OUTN": "out", "VDD": "inout", "VSS": "inout"}
 
@@ -37,11 +39,20 @@ def own(layout, cell, name):
     return db.Region(cell.shapes(layout.layer(*LAYERS[name]))).merged()
 
 
-def test_driver_wires_are_equal(built):
+@pytest.mark.parametrize("pattern", [RISERS, WHOLE], ids=["riser", "whole"])
+def test_driver_wires_are_equal(built, pattern):
     _, _, printed = built
-    found = WIRES.findall(printed)
+    found = pattern.findall(printed)
     assert len(found) == 1
     assert float(found[0][0]) == pytest.approx(float(found[0][1]), abs=0.005)
+
+
+def test_whole_driver_wire_is_the_riser_and_the_channel(built):
+    _, _, printed = built
+    (riser, _), = RISERS.findall(printed)
+    (whole, _), = WHOLE.findall(printed)
+    (channel, _), = CHANNEL.findall(printed)
+    assert float(whole) == pytest.approx(float(riser) + float(channel), abs=0.011)
 
 
 def test_ports_and_probes_are_labelled_in_the_top_cell(built):

@@ -14,7 +14,7 @@ The block follows "Floorplan of the sensor bridge". wien_core sits at the origin
 | VDD | the driver pair's Metal2 strap runs out to the ring at both sides |
 | VSS | the driver pair's Metal3 strap runs out to the ring at both sides, and a Metal3 tab joins each lower corner of the capacitor array to the ring |
 
-The build prints the length of both driver wires and stops when they differ by more than one database unit. They are mirror images, since the drivers and the core's input pins sit 33 µm either side of the axis at the same height. By hand, each wire runs from the middle of the driver's output strap at y = −70.35 µm to the middle of the core's pin at −38.30 µm, which is the 32.05 µm that the build prints. The rest of each drive path, from the core's input pin to the resistor array, is the core's channel wire of 57.05 µm on each side ("Bridge core", section Placement).
+The build prints the length of both driver wires, first the Metal4 riser from the driver output to the core's input pin and then the whole path to the resistor array, and it stops when DP and DN differ by more than one database unit in either. The risers are mirror images, since the drivers and the core's input pins sit 33 µm either side of the axis at the same height. By hand, each riser runs from the middle of the driver's output strap at y = −70.35 µm to the middle of the core's pin at −38.30 µm, which is the 32.05 µm that the build prints. The rest of each path is the core's channel wire of 57.05 µm on each side ("Bridge core", section Placement), so the build prints 89.10 µm from each driver output to the resistor array.
 
 The ring is 5 µm wide and lies 2 µm outside everything else. VDD is on Metal2 and VSS on Metal3 directly above it, so the two rings take the width of one. Its pins sit on the left and right edges at the height of the driver straps, so each chain draws its supply from the pin on its own side over the same path. The only wires of the top cell that are not mirror images about the axis are the output drops, because the resistor array puts OUTN at 120.23 µm and OUTP at 128.93 µm.
 
