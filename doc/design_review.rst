@@ -129,10 +129,12 @@ First review
        took 183 to 194 s for each of its three temperatures, and the drive
        bench 65 s for each corner. On eight cores the run of c1780e3 took
        814 s. Since then the summed bench runs the drive deck at its own
-       temperature only, which took about 40 s off each of its runs, and
-       the two-core timing has not been repeated after that change. The
-       primitives, trim_rom and CACE runs of the budget do not
-       exist yet, so the row stays open until the timing covers them.
+       temperature only, which took about 40 s off each of its runs. After
+       that change .ci/run on a clean clone of e013527 with an empty HOME
+       took 1204 s under ``taskset -c 0,1`` on 20 December 2026, of which
+       the wien_bridge run's checks took 1155 s (spec 623 s, faults 477 s).
+       The primitives, trim_rom and CACE runs of the budget do not exist
+       yet, so the row stays open until the timing covers them.
    * - DR4
      - medium
      - The area row judges the bounding box. A TopMetal1 track between MIM
