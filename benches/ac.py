@@ -13,7 +13,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 from cavlet.bridge_model import Bridge, ModelError  # noqa: E402
-from cavlet.command_bench import BenchError, check_ports, run_ngspice, settings  # noqa: E402
+from cavlet.command_bench import BenchError, check_ports, check_temperature, run_ngspice, settings  # noqa: E402
 from cavlet.spice import SpiceError, wrdata_table  # noqa: E402
 
 LOW_HZ = 100e3
@@ -131,8 +131,6 @@ def model_phase(netlist, header, temperature):
         bridge = Bridge(netlist, header)
     except ModelError as error:
         raise BenchError(f"bridge model: {error}") from None
-    if bridge.kit.temperature is not None and bridge.kit.temperature != temperature:
-        raise BenchError(f"the header sets .temp {bridge.kit.temperature:g} but SIGNOFF_TEMP is {temperature:g}")
     try:
         return bridge.phase_degrees(DRIVE_HZ, temperature)
     except ModelError as error:
@@ -142,6 +140,7 @@ def model_phase(netlist, header, temperature):
 def main():
     try:
         folder, header, netlist, vdd, temperature, init = settings(os.environ)
+        check_temperature(header, temperature)
         check_ports(netlist, "wien_core", PORTS)
         deck = write_deck(folder, header, netlist, vdd)
         texts = run_ngspice(deck, init, (DATA, DRIVE_DATA))

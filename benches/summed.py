@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from cavlet.command_bench import BenchError, check_ports, run_ngspice, settings
+from cavlet.command_bench import BenchError, check_ports, check_temperature, run_ngspice, settings
 from cavlet.sensor_phase import PhaseError, drive_lags, sensor_phase_deg, table_phase
 from cavlet.spice import SpiceError, wrdata_table
 
@@ -75,14 +75,6 @@ def cut_deck(folder, template, header, netlist, netlist_text, celsius):
     deck = folder / template.name
     deck.write_text(loop_at(deck_text(template, header, netlist, netlist_text), celsius, template))
     return deck
-
-
-def check_temperature(header, temperature):
-    found = re.findall(r"(?im)^\.temp\s+(\S+)", header.read_text(errors="replace"))
-    if len(found) != 1:
-        raise BenchError(f"{header}: expected one .temp line, found {len(found)}")
-    if not math.isclose(float(found[0]), temperature, abs_tol=1e-9):
-        raise BenchError(f"the header sets .temp {found[0]} but SIGNOFF_TEMP is {temperature:g}")
 
 
 def bridge_phase(text, celsius):

@@ -1,5 +1,6 @@
 """What the command benches share: signoff's settings and one ngspice run in the bench's folder."""
 
+import math
 import os
 import re
 import shutil
@@ -43,6 +44,19 @@ def settings(environment):
     if not init.is_file():
         raise BenchError(f"{init}: no such file, so ngspice can't load the kit's device models")
     return folder, header, netlist, vdd, temperature, init
+
+
+def check_temperature(header, temperature):
+    """signoff's header must set the temperature of the run once, as SIGNOFF_TEMP says."""
+    found = re.findall(r"(?im)^\.temp\s+(\S+)", header.read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError(f"{header}: expected one .temp line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{header}: .temp {found[0]} is not a number") from None
+    if not math.isclose(value, temperature, abs_tol=1e-9):
+        raise BenchError(f"the header sets .temp {found[0]} but SIGNOFF_TEMP is {temperature:g}")
 
 
 def check_ports(netlist, cell, ports):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from cavlet import command_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "summed.py"
 
@@ -89,12 +91,13 @@ def test_deck_without_its_loop_fails():
     (".temp 85\n", "SIGNOFF_TEMP is 27"),
     (".temp 27\n.temp 27\n", "found 2"),
     ("* no temperature\n", "found 0"),
+    (".temp warm\n", "is not a number"),
 ])
 def test_header_of_another_temperature_fails(tmp_path, header, message):
     path = tmp_path / "header.spice"
     path.write_text(header)
-    with pytest.raises(summed.BenchError, match=message):
-        summed.check_temperature(path, 27.0)
+    with pytest.raises(command_bench.BenchError, match=message):
+        command_bench.check_temperature(path, 27.0)
 
 
 # tables
