@@ -4,40 +4,101 @@ import pya
 
 from cavlet import pcell
 from cavlet.structures import box, cuts, square
-from cavlet.technology import CMIM, RPPD, RULES
+from cavlet.technology import RULES, setting
+
+GRID = 0.005
+
+# Bends of an even count with this much poly space or more come out broken from the PCell
+EVEN_BEND_SPACE = 0.4
+
+
+def check_range(device, name, value, low, high=None):
+    """Refuse a size outside the kit's range or off the drawing grid, before anything is drawn."""
+    if high is None and value < low - 1e-9:
+        raise ValueError(f"{device}: {name} {value:g} um is below the kit's minimum of {low:g} um")
+    if high is not None and not low - 1e-9 <= value <= high + 1e-9:
+        raise ValueError(f"{device}: {name} {value:g} um is outside the kit's range of {low:g} to {high:g} um")
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise ValueError(f"{device}: {name} {value:g} um is off the 5 nm grid")
+
+
+def check_count(device, name, value, low, high):
+    if int(value) != value or not low <= value <= high:
+        raise ValueError(f"{device}: {name} must be a whole number from {low} to {high}, not {value}")
+
+
+def kit_um(name):
+    return setting(name) * 1e6
 
 
 class Resistor:
-    """A placed resistor cell and the Metal1 boxes of its two contact heads, bottom first, in um."""
+    """A placed rppd or rhigh cell and the Metal1 boxes of its two contact heads, in um.
 
-    def __init__(self, cell, width, length):
-        self.cell, self.width, self.length = cell, width, length
+    The heads come bottom first, and left first where a bent resistor has both at one end.
+    """
+
+    def __init__(self, cell, device, width, length, bends, space):
+        self.cell, self.device = cell, device
+        self.width, self.length, self.bends, self.space = width, length, bends, space
         self.heads = heads_of(cell)
 
     def ohms(self):
-        """Typical resistance from the kit's model expressions, as the PCell's R is."""
-        squares = self.length / (self.width + RPPD["width_offset_um"])
-        return RPPD["sheet_ohm"] * squares + 2 * RPPD["head_ohm_m"] / (self.width * 1e-6)
+        return resistor_ohms(self.device, self.width, self.length, self.bends, self.space)
+
+
+def resistor_ohms(device, width, length, bends=0, space=0.18):
+    """The R that the kit's PCell form gives for these sizes in um.
+
+    It counts the width offset of the kit once, while the kit's simulation counts
+    it twice, once in the subcircuit and once in the model card.
+    """
+    sheet = setting(f"{device}G2_rspec")
+    head = setting(f"{device}_rzspec") * 1e6
+    effective = width + kit_um(f"{device}G2_lwd")
+    kappa = setting(f"{device}_kappa")
+    body = length / effective * (bends + 1) * sheet
+    corners = (2 / kappa * effective + space) * bends / effective * sheet
+    return body + corners + 2 * head / width
 
 
 def heads_of(cell):
     layout = cell.layout()
     region = pya.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged()
-    boxes = sorted((shape.bbox() for shape in region.each()), key=lambda found: found.bottom)
+    boxes = sorted((shape.bbox() for shape in region.each()), key=lambda found: (found.bottom, found.left))
     if len(boxes) != 2:
         raise RuntimeError(f"expected two Metal1 heads in {cell.name}, found {len(boxes)}")
     scale = layout.dbu
     return [tuple(value * scale for value in (found.left, found.bottom, found.right, found.top)) for found in boxes]
 
 
-def rppd(layout, width, length):
-    """One straight rppd unit, w and l in um, body on the substrate.
+def resistor(layout, device, width, length, bends=0, space=None):
+    """One rppd or rhigh, w and l in um, body on the substrate.
 
-    The kit's poly space parameter is given at its minimum. It has no effect on a
-    unit without bends, but the PCell reads it.
+    A bent resistor has bends + 1 segments of length l, side by side at the poly
+    space ps. The PCell reads ps even without bends, so it is given at its minimum.
     """
-    cell = pcell.place(layout, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0", "ps": "0.18u"})
-    return Resistor(cell, width, length)
+    if device not in ("rppd", "rhigh"):
+        raise ValueError(f"unknown resistor {device!r}, expected rppd or rhigh")
+    space = kit_um(f"{device}_minPS") if space is None else space
+    check_range(device, "w", width, kit_um(f"{device}_minW"), kit_um(f"{device}_maxW"))
+    check_range(device, "l", length, kit_um(f"{device}_minL"), kit_um(f"{device}_maxL"))
+    check_count(device, "b", bends, int(setting(f"{device}_minB")), int(setting(f"{device}_maxB")))
+    check_range(device, "ps", space, kit_um(f"{device}_minPS"), kit_um(f"{device}_maxPS"))
+    if bends and bends % 2 == 0 and space >= EVEN_BEND_SPACE - 1e-9:
+        raise ValueError(f"{device}: with an even b of {bends}, ps must be below {EVEN_BEND_SPACE:g} um, "
+                         f"not {space:g} um, or the PCell draws a broken device")
+
+    cell = pcell.place(layout, device, {"w": f"{width:g}u", "l": f"{length:g}u", "b": str(bends),
+                                        "ps": f"{space:g}u"})
+    return Resistor(cell, device, width, length, bends, space)
+
+
+def rppd(layout, width, length, bends=0, space=None):
+    return resistor(layout, "rppd", width, length, bends, space)
+
+
+def rhigh(layout, width, length, bends=0, space=None):
+    return resistor(layout, "rhigh", width, length, bends, space)
 
 
 class Capacitor:
@@ -47,14 +108,24 @@ class Capacitor:
         self.cell, self.width, self.length = cell, width, length
 
     def farads(self):
-        """Typical capacitance from the kit's model card, as the PCell's C is."""
-        area = self.width * self.length
-        perimeter = 2 * (self.width + self.length)
-        return CMIM["area_f_per_um2"] * area + CMIM["perimeter_f_per_um"] * perimeter
+        return capacitor_farads(self.width, self.length)
+
+
+def capacitor_farads(width, length):
+    """The C that the kit's PCell form gives for a cap_cmim of these sizes in um.
+
+    The form widens both sides by the kit's offset, which the model card does not.
+    """
+    offset = kit_um("cmim_lwd")
+    area = (width + offset) * (length + offset)
+    perimeter = 2 * (width + length + 2 * offset)
+    return setting("cmim_caspec") * 1e-12 * area + setting("cmim_cpspec") * 1e-6 * perimeter
 
 
 def cmim(layout, width, length):
     """One cap_cmim unit, w and l in um. Its Vmim array ties the top plate to TopMetal1."""
+    for name, value in (("w", width), ("l", length)):
+        check_range("cap_cmim", name, value, kit_um("cmim_minLW"), kit_um("cmim_maxLW"))
     cell = pcell.place(layout, "cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
     return Capacitor(cell, width, length)
 
@@ -78,8 +149,8 @@ TAP_WIDTH = 0.6
 TGO_MARGIN = 0.62
 
 HV_MOS = {
-    "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "min_width": 0.30, "min_length": 0.45},
-    "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "min_width": 0.30, "min_length": 0.40},
+    "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos"},
+    "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos"},
 }
 
 
@@ -116,19 +187,11 @@ def on_grid(value, grid=0.005):
 
 
 def _check_size(kind, width, fingers, length):
-    limits = HV_MOS[kind]
-    if fingers < 1 or int(fingers) != fingers:
-        raise ValueError(f"{limits['model']}: fingers must be a whole number of at least 1, not {fingers}")
-    finger = width / fingers
-    if finger < limits["min_width"] - 1e-9:
-        raise ValueError(f"{limits['model']}: finger width {finger:g} um is below the minimum of "
-                         f"{limits['min_width']:g} um")
-    if length < limits["min_length"] - 1e-9:
-        raise ValueError(f"{limits['model']}: length {length:g} um is below the minimum of "
-                         f"{limits['min_length']:g} um")
-    for name, value in (("finger width", finger), ("length", length)):
-        if abs(value * 200 - round(value * 200)) > 1e-6:
-            raise ValueError(f"{limits['model']}: {name} {value:g} um is off the 5 nm grid")
+    """The kit bounds the width of a finger from below only, and the gate length both ways."""
+    model, pcell_name = HV_MOS[kind]["model"], HV_MOS[kind]["pcell"]
+    check_count(model, "fingers", fingers, 1, int(setting(f"{pcell_name}_maxNG")))
+    check_range(model, "finger width", width / fingers, kit_um(f"{pcell_name}_minW"))
+    check_range(model, "length", length, kit_um(f"{pcell_name}_minL"), kit_um(f"{pcell_name}_maxL"))
 
 
 def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_reach=1.0, tap=False):
@@ -141,7 +204,7 @@ def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_r
     """
     if kind not in HV_MOS:
         raise ValueError(f"unknown MOS kind {kind!r}, expected one of {', '.join(HV_MOS)}")
-    length = HV_MOS[kind]["min_length"] if length is None else length
+    length = kit_um(f"{HV_MOS[kind]['pcell']}_minL") if length is None else length
     if source_reach is None:
         source_reach = TAP_GAP + TAP_WIDTH if tap else 0.6
     _check_size(kind, width, fingers, length)

@@ -1,4 +1,15 @@
-"""SG13G2 layers and the rule values that the generators draw to."""
+"""SG13G2 layers, the rule values that the generators draw to, and the kit's PCell settings."""
+
+import functools
+import json
+import re
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# The settings file that the kit's PCell forms compute their sizes and values from
+PCELL_SETTINGS = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
 # GDS layer and datatype
 LAYERS = {
@@ -94,20 +105,46 @@ RULES = {
     "Rppd.d": 0.18,   # EXTBlock enclosure of rppd GatPoly
 }
 
-# rppd as the kit's model describes it
-RPPD = {
-    "sheet_ohm": 260.0,          # typical sheet resistance per square
-    "head_ohm_m": 35e-6,         # contact head, ohm times metre of width
-    "width_offset_um": 0.006,    # effective width is w plus this
-}
-
-# cap_cmim as the kit's model describes it
-CMIM = {
-    "area_f_per_um2": 1.5e-15,       # typical, scaled by the cap corner
-    "perimeter_f_per_um": 40e-18,    # not scaled by the corner
-}
-
-
 def um(value):
     """A length in um as database units."""
     return int(round(value / DBU))
+
+
+class KitError(Exception):
+    """The process kit or its settings cannot be found or read."""
+
+
+def kit_folder(kit=KIT):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so no process kit can be found")
+    folder = Path(root) / kit
+    if not folder.is_dir():
+        raise KitError(f"there is no process kit {kit} under PDK_ROOT ({root}); cavlet draws for {KIT}")
+    return folder
+
+
+@functools.cache
+def pcell_settings(kit=KIT):
+    """The technology parameters of the kit's PCell library, as its forms read them."""
+    path = kit_folder(kit) / PCELL_SETTINGS
+    if not path.is_file():
+        raise KitError(f"{path}: no such file, so the PCell settings of {kit} cannot be read")
+    try:
+        return json.loads(path.read_text())["techParams"]
+    except (ValueError, KeyError) as error:
+        raise KitError(f"{path}: cannot read the PCell settings ({error})") from None
+
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def setting(name, kit=KIT):
+    """One PCell setting as a number in SI units, such as rppd_minW = "0.50u" as 5e-7."""
+    settings = pcell_settings(kit)
+    if name not in settings:
+        raise KitError(f"the PCell settings of {kit} have no {name}")
+    found = re.fullmatch(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([munpf]?)\s*", str(settings[name]))
+    if not found:
+        raise KitError(f"the PCell setting {name} of {kit} is not a number: {settings[name]!r}")
+    return float(found[1]) * SCALE[found[2]]

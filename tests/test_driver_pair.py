@@ -104,9 +104,9 @@ def write(folder, text):
 
 
 @pytest.mark.parametrize("kind, width, fingers, length, words", [
-    ("nmos", 0.25, 1, 0.45, "finger width 0.25 um is below the minimum of 0.3 um"),
+    ("nmos", 0.25, 1, 0.45, "finger width 0.25 um is below the kit's minimum of 0.3 um"),
     ("pmos", 12.0, 0, 0.40, "fingers must be a whole number"),
-    ("nmos", 10.0, 1, 0.40, "length 0.4 um is below the minimum of 0.45 um"),
+    ("nmos", 10.0, 1, 0.40, "length 0.4 um is outside the kit's range of 0.45 to 10 um"),
     ("pmos", 1.003, 1, 0.40, "off the 5 nm grid"),
     ("nmos", 3.0, 1.5, 0.45, "fingers must be a whole number"),
 ])

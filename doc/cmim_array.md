@@ -4,7 +4,7 @@ The capacitor array holds the four capacitors of the Wien bridge, C_sP, C_pP, C_
 
 ## Units
 
-A unit is one cap_cmim of 20.36 µm × 20.36 µm, placed through the kit's PCell. The kit's model gives it 1.5 fF/µm² × 414.5 µm² plus 40 aF/µm × 81.4 µm, which is 625.1 fF at the typical corner, so a capacitor of 16 units is 10.00 pF. The PCell draws the MIM with a Metal5 bottom plate 0.6 µm larger on every side and a TopMetal1 top plate just inside the MIM, joined to it by an array of Vmim cuts.
+A unit is one cap_cmim of 20.36 µm × 20.36 µm, placed through the kit's PCell. The kit's model gives it 1.5 fF/µm² × 414.5 µm² plus 40 aF/µm × 81.4 µm, which is 625.1 fF at the typical corner, so a capacitor of 16 units is 10.00 pF. The PCell's form adds 10 nm to each side and gives 625.7 fF, which is the value that the build prints. The PCell draws the MIM with a Metal5 bottom plate 0.6 µm larger on every side and a TopMetal1 top plate just inside the MIM, joined to it by an array of Vmim cuts.
 
 The units sit on a pitch of 22.2 µm in both directions. That leaves 0.64 µm between neighbouring Metal5 plates, just over the 0.6 µm that "SG13G2 Layout Rules" ask between wide lines (rule Mn.f), and 2.04 µm between top plates against 1.64 µm for TopMetal1 (rule TM1.b).
 
