@@ -20,9 +20,10 @@ benches, the summed bench that holds the bridge phase less the drive lag
 against one long transient of the block, the guard-ring check run by ``make
 check-rings``, the array check run by ``make check-arrays``, the planted
 faults no_guard_ring, no_dummies, cap_half, driver_narrow,
-stuck_temperature and stuck_drive_temperature, and the wien_bridge signoff
-configuration. The Verilog-A model, the trim study and the CACE runs are not
-built yet. The floorplan of the whole block is in the design
+stuck_temperature and stuck_drive_temperature, the wien_bridge signoff
+configuration, and the primitive test cases with their unit benches and the
+primitives signoff configuration. The Verilog-A model, the trim study and the
+CACE runs are not built yet. The floorplan of the whole block is in the design
 notes "Floorplan of the sensor bridge", the block itself in "Sensor bridge
 block", and the model and sweep in "Bridge model and temperature sweep".
 
@@ -360,5 +361,8 @@ next four pieces of work before they were filed.
      - The narrow case stays in the list, and the hand check and expected
        value use w − 80 nm.
      - The unit_rhigh bench on the narrow straight and bent cases.
-     - Not built yet. The rhigh primitive and the primitive cases are not
-       built.
+     - Covered. The case list keeps rhigh 0.5 µm × 10 µm straight and bent
+       once, and the hand check in "Primitives and their test cases" uses
+       w − 80 nm. ``signoff run signoff/primitives.toml`` on 20 December
+       2026 gave 9.42 % and 9.47 % for the two, and 4.30 % at 1 µm width,
+       and passed.

@@ -29,7 +29,10 @@ the ac and sweep benches hold it against ngspice and fit the phase over
 temperature. On the whole block, the power, delay and drive benches measure the
 supply current, the delay of each driver chain and the phase lag of the drive,
 and the summed bench holds the bridge phase less the drive lag against one long
-transient. The design notes are in `doc/`.
+transient. Each primitive is also signed off on its own in small test cases,
+which pytest writes into `tests/cases` and `signoff/primitives.toml` signs off,
+with the extracted R or C of every resistor and capacitor case held against
+the kit's PCell value. The design notes are in `doc/`.
 
 ## Tools
 
@@ -48,10 +51,10 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, structures, arrays, checks, the bridge model, the temperature fit and the sensor phase |
-| `scripts/` | the layout build entry for KLayout, the xschem netlister and the sweep plot |
+| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, arrays, checks, the bridge model, the temperature fit and the sensor phase |
+| `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister and the sweep plot |
 | `xschem/` | schematics and symbols |
 | `benches/` | testbenches and command benches |
 | `signoff/` | configurations, the locked limits files, the pending list |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest files, fixtures and planted faults |
+| `tests/` | pytest files, the primitive cases (`cases/`, netlists committed and GDS written by pytest), fixtures and planted faults |
