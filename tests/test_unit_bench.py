@@ -43,36 +43,30 @@ def printed(done):
     return values, errors
 
 
-def test_rppd_by_hand(tmp_path):
-    """The bridge unit of 2 x 30.59 um simulates at 260 Ohm/sq over 30.59 / 2.012 squares, since the kit
-    widens it twice by 6 nm, plus two heads of 35 Ohm um / 2 um. The PCell counts 6 nm once."""
-    done = run_bench(tmp_path, "rppd", schematics("rppd"))
-    values, errors = printed(done)
-    index = [case.name for case in cases.of_device("rppd")].index("rppd_w2_l30p59")
-    by_hand = 260 * 30.59 / 2.012 + 2 * 35 / 2
-    form = 260 * 30.59 / 2.006 + 2 * 35 / 2
-    assert values[index] == pytest.approx(by_hand, rel=2e-4)
-    assert errors[index] == pytest.approx(100 * (form - by_hand) / form, abs=0.01)
+def index_of(device, name):
+    return [case.name for case in cases.of_device(device)].index(name)
 
 
-def test_rhigh_by_hand(tmp_path):
-    """rhigh 0.5 x 10 um simulates on w - 80 nm, 1360 Ohm/sq over 10 / 0.42 squares plus two heads of
-    80 Ohm um / 0.5 um, against the form's 10 / 0.46 squares (design review DR13)."""
-    done = run_bench(tmp_path, "rhigh", schematics("rhigh"))
-    values, errors = printed(done)
-    index = [case.name for case in cases.of_device("rhigh")].index("rhigh_w0p5_l10")
-    by_hand = 1360 * 10 / 0.42 + 2 * 80 / 0.5
-    form = 1360 * 10 / 0.46 + 2 * 80 / 0.5
-    assert values[index] == pytest.approx(by_hand, rel=2e-4)
-    assert errors[index] == pytest.approx(100 * (by_hand - form) / form, abs=0.01)
+# The kit's simulation widens rppd twice by 6 nm and narrows rhigh twice by 40 nm, while
+# the PCell form counts each offset once (design review DR13). Each case is the body's
+# squares times the sheet plus two heads.
+RESISTORS_BY_HAND = [
+    ("rppd", "rppd_w2_l30p59", 260 * 30.59 / 2.012 + 2 * 35 / 2, 260 * 30.59 / 2.006 + 2 * 35 / 2),
+    ("rhigh", "rhigh_w0p5_l10", 1360 * 10 / 0.42 + 2 * 80 / 0.5, 1360 * 10 / 0.46 + 2 * 80 / 0.5),
+]
+
+
+@pytest.mark.parametrize("device, name, by_hand, form", RESISTORS_BY_HAND)
+def test_resistor_by_hand(tmp_path, device, name, by_hand, form):
+    values, errors = printed(run_bench(tmp_path, device, schematics(device)))
+    assert values[index_of(device, name)] == pytest.approx(by_hand, rel=2e-4)
+    assert errors[index_of(device, name)] == pytest.approx(100 * abs(by_hand - form) / form, abs=0.01)
 
 
 def test_cmim_by_hand(tmp_path):
     """The bridge unit of 20.36 um is 1.5 fF/um2 of area and 40 aF/um of perimeter on its drawn sides."""
-    done = run_bench(tmp_path, "cmim", schematics("cmim"))
-    values, _ = printed(done)
-    index = [case.name for case in cases.of_device("cmim")].index("cmim_w20p36")
-    assert values[index] == pytest.approx(1.5e-15 * 20.36 ** 2 + 40e-18 * 4 * 20.36, rel=2e-4)
+    values, _ = printed(run_bench(tmp_path, "cmim", schematics("cmim")))
+    assert values[index_of("cmim", "cmim_w20p36")] == pytest.approx(1.5e-15 * 20.36 ** 2 + 40e-18 * 4 * 20.36, rel=2e-4)
 
 
 def test_a_missing_case_fails(tmp_path):
