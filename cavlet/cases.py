@@ -1,8 +1,13 @@
 """Test cases of the primitives, each a small cell that signoff/primitives.toml signs off on its own."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
-from cavlet.technology import KIT, kit_folder
+import pya
+
+from cavlet import primitives
+from cavlet.structures import box, layer, pin, tap_ring
+from cavlet.technology import KIT, KitError, kit_folder
 
 # Ports of each device's case, in the order of the schematic's subcircuit
 PORTS = {
@@ -62,8 +67,6 @@ def of_device(device):
 
 def value(case):
     """The R in ohm or C in farad that the kit's PCell form gives for the case."""
-    from cavlet import primitives
-
     if case.device in ("rppd", "rhigh"):
         return primitives.resistor_ohms(case.device, case.width, case.length, case.bends)
     if case.device == "cmim":
@@ -85,7 +88,7 @@ def netlist(case):
         device = f"XM1 D G S S sg13_hv_pmos w={case.width:g}u l={case.length:g}u ng={case.fingers} m=1"
     else:
         raise ValueError(f"unknown device {case.device!r} in case {case.name}")
-    return "\n".join([f"* {case.name}: written by cavlet/cases.py from its case list, do not edit",
+    return "\n".join([f"* {case.name}: written by scripts/write_cases.py from the case list in cavlet/cases.py",
                       f".subckt {case.name} {' '.join(case.ports)}", device, ".ends", ""])
 
 
@@ -94,9 +97,12 @@ def write(folder, kit=KIT):
 
     Returns the names of the files written.
     """
-    import pya
+    import sg13g2_pycell_lib
 
-    kit_folder(kit)
+    # The PCells are those that KLayout loaded from KLAYOUT_PATH, which must be the named kit's
+    source = Path(sg13g2_pycell_lib.__file__).resolve()
+    if kit_folder(kit).resolve() not in source.parents:
+        raise KitError(f"KLayout loaded its PCells from {source.parent}, which is not in the kit {kit}")
     written = []
     for case in CASES:
         layout = pya.Layout()
@@ -113,11 +119,6 @@ def write(folder, kit=KIT):
 
 def draw(layout, case):
     """The case as a top cell: the device, its terminal straps and pins, inside a substrate ring."""
-    import pya
-
-    from cavlet import primitives
-    from cavlet.structures import layer, pin, tap_ring
-
     cell = layout.create_cell(case.name)
     if case.device in ("rppd", "rhigh"):
         device = primitives.resistor(layout, case.device, case.width, case.length, case.bends)
@@ -149,11 +150,6 @@ def draw(layout, case):
 
 
 def _draw_mos(cell, case):
-    import pya
-
-    from cavlet import primitives
-    from cavlet.structures import box, pin
-
     kind = case.device[len("hv_"):]
     tap = kind == "pmos"
     mos = primitives.hv_mos(cell.layout(), kind, case.width, case.fingers, case.length,

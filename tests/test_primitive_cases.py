@@ -192,13 +192,26 @@ def test_a_kit_that_does_not_exist_is_named():
         setting("rppd_minW", kit="nokit")
 
 
-def test_writer_refuses_a_kit_that_does_not_exist(tmp_path):
+def write_cases(folder, kit, pdk_root):
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
-                       TMPDIR=str(tmp_path))
-    done = subprocess.run(["klayout", "-zz", "-rd", f"output={tmp_path / 'cases'}", "-rd", "kit=nokit", "-r",
+                       TMPDIR=str(folder), PDK_ROOT=str(pdk_root))
+    return subprocess.run(["klayout", "-zz", "-rd", f"output={folder / 'cases'}", "-rd", f"kit={kit}", "-r",
                            str(WRITER)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_writer_refuses_a_kit_that_does_not_exist(tmp_path):
+    done = write_cases(tmp_path, "nokit", os.environ["PDK_ROOT"])
     assert done.returncode != 0
     assert "there is no process kit nokit under PDK_ROOT" in done.stderr
+    assert not list((tmp_path / "cases").iterdir())
+
+
+def test_writer_refuses_a_kit_whose_pcells_klayout_did_not_load(tmp_path):
+    """A folder named nokit under PDK_ROOT, while KLayout's PCells come from the kit we draw for."""
+    (tmp_path / "root" / "nokit").mkdir(parents=True)
+    done = write_cases(tmp_path, "nokit", tmp_path / "root")
+    assert done.returncode != 0
+    assert "which is not in the kit nokit" in done.stderr
     assert not list((tmp_path / "cases").iterdir())
 
 

@@ -1,4 +1,4 @@
-* rhigh_w0p5_l10_b1: written by cavlet/cases.py from its case list, do not edit
+* rhigh_w0p5_l10_b1: written by scripts/write_cases.py from the case list in cavlet/cases.py
 .subckt rhigh_w0p5_l10_b1 PLUS MINUS VSS
 XR1 PLUS MINUS VSS rhigh w=0.5u l=10u m=1 b=1
 .ends
