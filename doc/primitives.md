@@ -12,7 +12,7 @@ One more rule comes from the PCells themselves. With an even number of bends and
 
 ## Test cases
 
-Each primitive is signed off on its own in small test cases. The list is `CASES` in `cavlet/cases.py`, and `tests/test_primitive_cases.py` writes every case into `tests/cases` through `scripts/write_cases.py`, as a GDS file and a schematic netlist. The GDS files are not committed. The netlists are, and the test fails when the committed copy differs from what the list now writes. The same test holds the cells of `signoff/primitives.toml` and the cells of each unit bench to the list, and it measures each case's layout (resistor body, MIM plate, gate count and gate size) against its listed sizes.
+Each primitive is signed off on its own in small test cases. The list is `CASES` in `cavlet/cases.py`, and `tests/test_primitive_cases.py` writes every case into `tests/cases` through `scripts/write_cases.py`, as a GDS file and a schematic netlist. The GDS files are not committed. The netlists are, and the test fails when the committed copy differs from what the list now writes. The writer takes the kit's name, ihp-sg13g2 unless told otherwise, and stops with a message when no kit of that name is under PDK_ROOT or when KLayout loaded its PCells from another kit. The same test holds the cells of `signoff/primitives.toml` and the cells of each unit bench to the list, and it measures each case's layout (resistor body, MIM plate, gate count and gate size) against its listed sizes.
 
 | case | device | w (µm) | l (µm) | bends or fingers |
 |---|---|---|---|---|
