@@ -138,10 +138,11 @@ First review
        a clean clone of 324cd22 with an empty HOME took 2209 s under
        ``taskset -c 0,1`` on 20 December 2026. The primitives run's checks
        took 58 s (DRC 24 s, spec 16 s) and the wien_bridge run's checks
-       2086 s (spec 1190 s, faults 808 s). The wien_bridge block did not
-       change since e013527, so most of the rise from 1155 s is the machine.
-       Short pytest runs shared it, outside the two pinned cores, and the
-       plan records 2040 s for the same checks on a shared machine. The
+       2086 s (spec 1190 s, faults 808 s). The wien_bridge layout, netlists
+       and benches are the same as at e013527, so the rise from 1155 s does
+       not come from the design. Short pytest runs shared the machine during
+       this run, and the plan records 2040 s for the same checks on a shared
+       machine. The
        trim_rom and CACE runs of the budget do not exist yet, so the row
        stays open until the timing covers them.
    * - DR4
