@@ -2,8 +2,8 @@
 
 import functools
 import json
-import re
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
