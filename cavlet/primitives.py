@@ -46,12 +46,13 @@ class Resistor:
         return resistor_ohms(self.device, self.width, self.length, self.bends, self.space)
 
 
-def resistor_ohms(device, width, length, bends=0, space=0.18):
-    """The R that the kit's PCell form gives for these sizes in um.
+def resistor_ohms(device, width, length, bends=0, space=None):
+    """The R that the kit's PCell form gives for these sizes in um, ps at its minimum unless given.
 
     It counts the width offset of the kit once, while the kit's simulation counts
     it twice, once in the subcircuit and once in the model card.
     """
+    space = kit_um(f"{device}_minPS") if space is None else space
     sheet = setting(f"{device}G2_rspec")
     head = setting(f"{device}_rzspec") * 1e6
     effective = width + kit_um(f"{device}G2_lwd")
@@ -181,7 +182,7 @@ class Transistor:
         return 0.34 + index * self.pitch + self.length / 2
 
 
-def on_grid(value, grid=0.005):
+def on_grid(value, grid=GRID):
     """value rounded to the drawing grid, so that cut arrays centred on it stay on the grid."""
     return round(value / grid) * grid
 
