@@ -2,11 +2,11 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from cavlet.command_bench import BenchError, check_ports, check_temperature, run_ngspice, settings
+from cavlet.command_bench import (BenchError, check_ports, check_temperature, deck_text, loop_over, run_ngspice,
+                                  settings)
 from cavlet.sensor_phase import PhaseError, drive_lags, sensor_phase_deg, table_phase
 from cavlet.spice import SpiceError, wrdata_table
 
@@ -25,50 +25,9 @@ DRIVE_HZ = 500e3
 TRANSIENT_NOTES = r"Warning: singular matrix"
 
 
-def included_lines(path, template):
-    """The lines of a file that a deck includes, such as the block's stimulus."""
-    if not path.is_file():
-        raise BenchError(f"{template}: the included {path.name} is not beside it")
-    return path.read_text(errors="replace").splitlines()
-
-
-def deck_text(template, header, netlist, netlist_text):
-    """A deck of the project's with its includes read in and signoff's header and netlist put in,
-    as signoff does for a plain deck.
-
-    Probes of inner nets are written as in the schematic (xdut.xcore.xp). In the flat
-    extracted block the net is xcore_xp, so each probe takes the name that the netlist has.
-    """
-    if not template.is_file():
-        raise BenchError(f"{template}: no such file")
-    lines = template.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BenchError(f"{template}: no title line")
-    body = []
-    for line in lines[1:]:
-        included = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if included:
-            body += included_lines(template.parent / included[1], template)
-        elif line.strip().lower() != ".end":
-            body.append(line)
-
-    nodes = {word.lower() for word in re.findall(r"[\w.\[\]]+", netlist_text)}
-
-    def probe(found):
-        path = found[1]
-        flat = path.replace(".", "_")
-        return f"xdut.{flat}" if "." in path and flat.lower() in nodes else found[0]
-
-    body = [re.sub(r"xdut\.([\w.]+)", probe, line) for line in body]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
-
-
 def loop_at(text, celsius, template):
     """A deck whose temperature loop runs over the one temperature of this run."""
-    loop = re.compile(r"(?m)^(\s*foreach\s+celsius)\s+[-\d .]+$")
-    if len(loop.findall(text)) != 1:
-        raise BenchError(f"{template}: no single 'foreach celsius' loop to run at {celsius:g} C")
-    return loop.sub(lambda found: f"{found[1]} {celsius:g}", text)
+    return loop_over(text, [celsius], template)
 
 
 def cut_deck(folder, template, header, netlist, netlist_text, celsius):

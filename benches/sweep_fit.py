@@ -4,12 +4,11 @@ import argparse
 import datetime
 import math
 import os
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from cavlet.command_bench import BenchError, run_corner, signoff_version
 from cavlet.spice import SpiceError, wrdata_table
 from cavlet.temperature_fit import FitError, characterise, curvature
 
@@ -21,10 +20,6 @@ DRIVE_HZ = 500e3
 GRID_C = [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 85]
 STORE_CORNER = "tt"
 STORE_COMMAND = "signoff sim signoff/wien_bridge.toml sweep --corner tt"
-
-
-class BenchError(Exception):
-    pass
 
 
 def read_sweep(path):
@@ -63,29 +58,6 @@ def read_curvature(path):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise BenchError(f"{path}: curvature_deg_per_k2 is missing or not a finite number")
     return float(value)
-
-
-def run_corner(folder):
-    """The corner named in the title line that signoff gives run.sp."""
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise BenchError(f"{deck}: no such file, so the corner of the run is unknown")
-    title = deck.read_text(errors="replace").split("\n", 1)[0]
-    found = re.match(r"\*\s*run at (\w+),", title)
-    if not found:
-        raise BenchError(f"{deck}: the title {title[:80]!r} names no corner")
-    return found[1]
-
-
-def signoff_version():
-    try:
-        done = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("signoff is not on the PATH, so its version can't be recorded") from None
-    version = done.stdout.strip()
-    if done.returncode != 0 or not version:
-        raise BenchError(f"signoff --version failed: {done.stderr.strip()[:200]}")
-    return version
 
 
 def store(folder, path, version, today):

@@ -109,3 +109,73 @@ def run_ngspice(deck, init, outputs, ignore=None):
             raise BenchError(f"ngspice wrote no {name} (see {log})")
         texts[name] = (folder / name).read_text(errors="replace")
     return texts
+
+
+def included_lines(path, template):
+    """The lines of a file that a deck includes, such as the block's stimulus."""
+    if not path.is_file():
+        raise BenchError(f"{template}: the included {path.name} is not beside it")
+    return path.read_text(errors="replace").splitlines()
+
+
+def deck_text(template, header, netlist, netlist_text):
+    """A deck of the project's with its includes read in and signoff's header and netlist put in,
+    as signoff does for a plain deck.
+
+    Probes of inner nets are written as in the schematic (xdut.xcore.xp). In the flat
+    extracted block the net is xcore_xp, so each probe takes the name that the netlist has.
+    """
+    if not template.is_file():
+        raise BenchError(f"{template}: no such file")
+    lines = template.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{template}: no title line")
+    body = []
+    for line in lines[1:]:
+        included = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if included:
+            body += included_lines(template.parent / included[1], template)
+        elif line.strip().lower() != ".end":
+            body.append(line)
+
+    nodes = {word.lower() for word in re.findall(r"[\w.\[\]]+", netlist_text)}
+
+    def probe(found):
+        path = found[1]
+        flat = path.replace(".", "_")
+        return f"xdut.{flat}" if "." in path and flat.lower() in nodes else found[0]
+
+    body = [re.sub(r"xdut\.([\w.]+)", probe, line) for line in body]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
+
+
+def loop_over(text, temperatures, template):
+    """A deck whose temperature loop runs over the given temperatures, in their order."""
+    loop = re.compile(r"(?m)^(\s*foreach\s+celsius)\s+[-\d .]+$")
+    listed = " ".join(f"{celsius:g}" for celsius in temperatures)
+    if len(loop.findall(text)) != 1:
+        raise BenchError(f"{template}: no single 'foreach celsius' loop to run at {listed} C")
+    return loop.sub(lambda found: f"{found[1]} {listed}", text)
+
+
+def run_corner(folder):
+    """The corner named in the title line that signoff gives run.sp."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise BenchError(f"{deck}: no such file, so the corner of the run is unknown")
+    title = deck.read_text(errors="replace").split("\n", 1)[0]
+    found = re.match(r"\*\s*run at (\w+),", title)
+    if not found:
+        raise BenchError(f"{deck}: the title {title[:80]!r} names no corner")
+    return found[1]
+
+
+def signoff_version():
+    try:
+        done = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("signoff is not on the PATH, so its version can't be recorded") from None
+    version = done.stdout.strip()
+    if done.returncode != 0 or not version:
+        raise BenchError(f"signoff --version failed: {done.stderr.strip()[:200]}")
+    return version
