@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test check-rings check-arrays pending plot
+.PHONY: all build test check-rings check-arrays pending plot trim-breakdown
 
 all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
@@ -38,6 +38,23 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.sh
 plot: build $(VENV)/installed
 	$(SIGNOFF) sim signoff/wien_bridge.toml sweep
 	$(PYTHON) scripts/plot_sweep.py build/signoff/wien_bridge.sim.sweep/spec/sweep doc/sweep_phase.png
+
+# The breakdown of trim.error_k in doc/trim_study.md. The tt run of the trim bench
+# leaves signoff's header and the extracted core, and each draw reruns the bench on
+# them with one statistic of the kit drawn alone. A draw that moves nothing is refused
+# by the bench, and the loop goes on to the next one.
+TRIM_RUN := build/signoff/wien_bridge.sim.trim/spec/trim/tt
+DRAWS := all process mismatch resistor_mismatch capacitor_mismatch rsh_rppd cap_carea res_area res_rpara cap_cpara
+
+trim-breakdown: build $(VENV)/installed
+	$(SIGNOFF) sim signoff/wien_bridge.toml trim --corner tt
+	for draw in $(DRAWS); do \
+	rm -rf build/trim_breakdown/$$draw; mkdir -p build/trim_breakdown/$$draw; \
+	SIGNOFF_DIR=build/trim_breakdown/$$draw SIGNOFF_HEADER=$(TRIM_RUN)/header.spice \
+	SIGNOFF_NETLIST=$(TRIM_RUN)/cells.spice SIGNOFF_VDD=3.3 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt \
+	$(PYTHON) benches/trim.py --draw $$draw > build/trim_breakdown/$$draw.out 2>&1 \
+	&& echo "$$draw: $$(grep -h '^sigma_\|^correlation\|^gradient\|^error' build/trim_breakdown/$$draw.out | tr '\n' ' ')" \
+	|| echo "$$draw: $$(tail -1 build/trim_breakdown/$$draw.out)"; done
 
 check-rings: build/gds/rppd_array.gds $(VENV)/installed
 	$(PYTHON) -m cavlet.checks.rings build/gds/rppd_array.gds rppd_array

@@ -21,11 +21,13 @@ against one long transient of the block, the guard-ring check run by ``make
 check-rings``, the array check run by ``make check-arrays``, the planted
 faults no_guard_ring, no_dummies, cap_half, driver_narrow,
 stuck_temperature and stuck_drive_temperature, the wien_bridge signoff
-configuration, and the primitive test cases with their unit benches and the
-primitives signoff configuration. The Verilog-A model, the trim study and the
-CACE runs are not built yet. The floorplan of the whole block is in the design
-notes "Floorplan of the sensor bridge", the block itself in "Sensor bridge
-block", and the model and sweep in "Bridge model and temperature sweep".
+configuration, the primitive test cases with their unit benches and the
+primitives signoff configuration, and the Monte Carlo trim bench with the
+trim words in the ROM's contents file. The Verilog-A model, the trim ROM's
+cells and the CACE runs are not built yet. The floorplan of the whole block
+is in the design notes "Floorplan of the sensor bridge", the block itself in
+"Sensor bridge block", the model and sweep in "Bridge model and temperature
+sweep", and the trim study in "Monte Carlo temperature study and trim".
 
 First review
 ------------
@@ -296,7 +298,13 @@ must keep". The ROM is not built yet, so all three wait on the pending list.
        stores the gradient of slope against offset, and the ROM datasheet
        gives its unit, scale, sign format and 4-bit word order.
      - A test decodes the contents file by the datasheet's format.
-     - Not built yet, on the pending list.
+     - Covered. The ROM's contents file holds the gradient in word 2, and
+       "Trim ROM", section "ROM datasheet", gives its unit, scale, sign
+       format and addresses. ``tests/test_trim_words.py`` decodes the
+       committed file back to the study's coefficients within one LSB, and
+       fails on two swapped nibbles of a word, on each of the 64 bits
+       flipped, and on a missing or garbled file (case gradient_decode).
+       The ROM itself is not built yet.
 
 Review of the model, whole-block, delay and primitives work
 -----------------------------------------------------------
@@ -375,3 +383,89 @@ next four pieces of work before they were filed.
        w − 80 nm. ``signoff run signoff/primitives.toml`` on 20 December
        2026 gave 9.42 % and 9.47 % for the two, and 4.30 % at 1 µm width,
        and passed.
+
+Third round: trim study and trim ROM
+------------------------------------
+
+These findings come from "Design review of the architecture", section
+"Third round: trim study and trim ROM". DR18 belongs to the ROM's leak bench
+and waits with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 24 22 22 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - DR14
+     - high
+     - signoff's header already sets ``.option seed=1`` and loads the plain
+       res_typ and cap_typ sections. ngspice keeps the first seed and the
+       first definition of each subcircuit and only warns of the rest, so a
+       deck that adds its own seed or statistical sections draws nothing,
+       or the same sample for every seed.
+     - The trim bench writes its own header from signoff's, with the
+       sample's seed first and the resistor and capacitor sections replaced
+       by the kit's statistical and mismatch sections in an order that
+       draws both.
+     - Each sample prints its drawn sheet, and the bench fails when two
+       samples are equal or one equals the nominal sample.
+     - Covered. ``cavlet/monte_carlo.py`` puts the seed first and loads
+       res_typ_mismatch and cap_typ_mismatch followed by the parameter part
+       of res_typ_stat and cap_typ_stat, without their second copy of the
+       models. ``tests/test_trim_bench.py`` shows in ngspice that this draws
+       the sheet and the mismatch of both rppd and cap_cmim, and that the
+       kit's own sections loaded one after the other leave two cap_cmim
+       equal. The bench reads each sample's sheet before and after its
+       sweep. The run of 20 December 2026 drew 40 different sheets from
+       243.13 to 274.25 Ω.
+   * - DR15
+     - high
+     - The first-order slope used with the fixed curvature reads every die
+       about 1 K off at both ends, which three sigma about the mean does not
+       see, and 27 C is not on the sweep grid.
+     - Slope and offset come from the curvature-corrected fit, the trim
+       grid adds 27 C, the bench prints the mean error at every point and
+       the no-gradient figure has a name of its own.
+     - A test that trims the nominal tt sweep and reads it back within
+       0.05 K at every point.
+     - Covered for the bridge phase, missed for the sensor phase. The
+       nominal bridge phase reads back within 0.035 K. The nominal sensor
+       phase is 0.19 K off at −40 C, because the drive lag adds curvature
+       that the stored bridge curvature lacks, and the case is listed as
+       miss:trim_lag_curvature. The bench prints this as the mean error at
+       −40 C.
+   * - DR16
+     - high
+     - Trim words from the bridge core alone leave the drive lag's drift in
+       every die, 1.8 K at −40 C and 1.6 K at 85 C.
+     - The words come from the one code that sums bridge phase and drive
+       lag, and until a lag table exists the contents file says that its
+       words are provisional.
+     - The summed-phase row guards the sum, and the decode test holds the
+       words against the study's coefficients.
+     - Covered. The trim bench and the summed bench both form the sum with
+       ``sensor_phase_deg``, the trim bench from the lag table that
+       ``benches/drive_fit.py --store`` keeps from a named drive run. The
+       words are not provisional.
+   * - DR17
+     - high
+     - The expected figures were wrong. The review measured σ_offset
+       1.37 deg, r 0.45 and a trim error of 0.36 K with the gradient and
+       0.40 K without it, with the slope spread coming from the resistance
+       that does not follow the sheet.
+     - The trim_error stretch row is expected to miss, and the study breaks
+       the error down by statistical parameter and states what the resistor
+       array would need for 0.1 K.
+     - The trim bench, with the breakdown in the design notes.
+     - Covered. The bench gives σ_offset 1.367 deg, r 0.452, and 0.494 K
+       with the gradient and 0.560 K without it. The review's 0.36 K turned
+       the slope spread into kelvin with the mean slope, while the
+       read-back through the curvature sees a slope 1.44 times flatter at
+       −40 C. "Monte Carlo temperature study and trim" gives the breakdown
+       (0.328 K from the sheet and 0.373 K from the capacitor area term) and
+       the estimates for 0.1 K.

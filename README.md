@@ -32,7 +32,12 @@ and the summed bench holds the bridge phase less the drive lag against one long
 transient. Each primitive is also signed off on its own in small test cases,
 which pytest writes into `tests/cases` and `signoff/primitives.toml` signs off,
 with the extracted R or C of every resistor and capacitor case held against
-the kit's PCell value. The design notes are in `doc/`.
+the kit's PCell value. The trim bench runs 40 Monte Carlo samples of the bridge
+core under the kit's statistics, trims each one at 27 C and prints the
+temperature error, and `make trim-breakdown` repeats it with one statistic
+drawn at a time. `scripts/write_trim_words.py` writes the trim words into the
+ROM's contents file `cavlet/rom/contents.txt` from the coefficients that
+`benches/trim.py --store` keeps. The design notes are in `doc/`.
 
 ## Tools
 
@@ -51,10 +56,10 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, arrays, checks, the bridge model, the temperature fit and the sensor phase |
-| `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister and the sweep plot |
+| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study and the trim words; `cavlet/rom/` holds the ROM's contents file |
+| `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister, the sweep plot and the writer of the trim words |
 | `xschem/` | schematics and symbols |
-| `benches/` | testbenches and command benches |
+| `benches/` | testbenches and command benches, with the curvature, drive lag and trim coefficients that they store from named runs |
 | `signoff/` | configurations, the locked limits files, the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest files, the primitive cases (`cases/`, netlists committed and GDS written by pytest), fixtures and planted faults |

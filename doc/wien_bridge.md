@@ -270,11 +270,11 @@ These figures come from `signoff sim signoff/wien_bridge.toml drive` on the extr
 | ss, 3.0 V | 129.52 | 141.32 | 152.85 | 23.33 |
 | ff, 3.6 V | 97.56 | 106.09 | 114.79 | 17.23 |
 
-All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to the 0.17 mdeg/K of "cavlet architecture", section Sensor bridge. The stretch row drive_drift asks for at most 4 mdeg, below which the reference keeps its whole driver delay, and our chains miss it by a factor of 4 to 6 at every corner. The row is printed and stays on the pending list with these figures. The sensor need not meet it, because the trim words and the Verilog-A model are to take the lag at each temperature from this bench. In the CI run of this commit on eight cores, each corner's run took 62 to 64 s for its three points.
+All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to the 0.17 mdeg/K of "cavlet architecture", section Sensor bridge. The stretch row drive_drift asks for at most 4 mdeg, below which the reference keeps its whole driver delay, and our chains miss it by a factor of 4 to 6 at every corner. The row is printed and stays on the pending list with these figures. The sensor need not meet it, because the trim words take the lag at each temperature from this bench, through the table that `benches/drive_fit.py --store` keeps in benches/drive_lag.toml from the tt run of 20 Dec 2026, and the Verilog-A model is to do the same. In the CI run of this commit on eight cores, each corner's run took 62 to 64 s for its three points.
 
 ## Summed phase
 
-This check forms the sensor phase in `sensor_phase_deg` of `cavlet/sensor_phase.py`, the one place where the trim study and the Verilog-A model are to form it too. It takes the bridge phase at a temperature and subtracts the drive lag at that temperature, which it reads from a lag table by straight-line interpolation. It refuses a temperature outside the table rather than extrapolate.
+This check forms the sensor phase in `sensor_phase_deg` of `cavlet/sensor_phase.py`, the one place where the trim study forms it too and where the Verilog-A model is to form it. It takes the bridge phase at a temperature and subtracts the drive lag at that temperature, which it reads from a lag table by straight-line interpolation. It refuses a temperature outside the table rather than extrapolate.
 
 The row summed_phase holds that sum against the whole block. `benches/summed.py` is a command bench on the extracted wien_bridge and wien_core, and signoff runs it at −40, 27 and 85 C at tt. At each temperature it runs three decks in turn.
 
