@@ -5,12 +5,11 @@ import datetime
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from cavlet.command_bench import BenchError, run_corner, signoff_version
 from cavlet.spice import SpiceError, wrdata_table
-from cavlet.temperature_fit import FitError, characterise, curvature
+from cavlet.temperature_fit import FitError, characterise, curvature, read_curvature as stored_curvature
 
 ROOT = Path(__file__).resolve().parent.parent
 CURVATURE = ROOT / "benches" / "sweep_curvature.toml"
@@ -47,17 +46,10 @@ def read_sweep(path):
 
 
 def read_curvature(path):
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file, so there is no stored curvature "
-                         f"(write it with benches/sweep_fit.py --store and the {STORE_CORNER} run folder)")
     try:
-        stored = tomllib.loads(path.read_text(errors="replace"))
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: not readable as TOML ({error})") from None
-    value = stored.get("curvature_deg_per_k2")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"{path}: curvature_deg_per_k2 is missing or not a finite number")
-    return float(value)
+        return stored_curvature(path)
+    except FitError as error:
+        raise BenchError(str(error)) from None
 
 
 def store(folder, path, version, today):

@@ -16,6 +16,7 @@ from cavlet.command_bench import (BenchError, check_ports, check_temperature, de
 from cavlet.monte_carlo import DrawError, statistical_header
 from cavlet.sensor_phase import PhaseError, read_lag_table, sensor_phase_deg
 from cavlet.spice import SpiceError, wrdata_table
+from cavlet.temperature_fit import FitError, read_curvature
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP_DECK = ROOT / "benches" / "sweep.sp"
@@ -51,23 +52,14 @@ def sweep_grid():
     return sorted({float(word) for word in found[0].split()} | {trim.REFERENCE_C})
 
 
-def read_curvature(path=CURVATURE):
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file, so there is no stored curvature")
-    try:
-        value = tomllib.loads(path.read_text(errors="replace")).get("curvature_deg_per_k2")
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: not readable as TOML ({error})") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"{path}: curvature_deg_per_k2 is missing or not a finite number")
-    return float(value)
-
-
 def sample_deck(header, netlist, netlist_text, grid):
     """The sweep deck over the trim grid, with the sheet read before and after it."""
     text = loop_over(deck_text(SWEEP_DECK, header, netlist, netlist_text), grid, SWEEP_DECK)
     lines = text.rstrip("\n").splitlines()
-    first_control = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if not controls:
+        raise BenchError(f"{SWEEP_DECK}: no .control block to read the sheet before")
+    first_control = controls[0]
     lines[first_control:first_control] = SHEET_PROBE + SHEET_READ.format(when="before").splitlines()
     lines[-1:-1] = SHEET_READ.format(when="after").splitlines()
     return "\n".join(lines) + "\n"
@@ -246,7 +238,7 @@ def main():
         header_text = header.read_text(errors="replace")
         netlist_text = netlist.read_text(errors="replace")
         grid = sweep_grid()
-        curvature = read_curvature()
+        curvature = read_curvature(CURVATURE)
         lags = read_lag_table(LAG_TABLE)
 
         # Each sample runs in a folder of its own on one ngspice thread
@@ -265,7 +257,7 @@ def main():
         # The same samples trimmed with the words that the ROM holds
         with_rom_words = trim.errors(samples, trim_words.decode(CONTENTS), curvature)
         write_results(folder / RESULTS, corner, arguments.draw, population)
-    except (BenchError, DrawError, PhaseError, trim.TrimError, trim_words.ContentsError) as failure:
+    except (BenchError, DrawError, FitError, PhaseError, trim.TrimError, trim_words.ContentsError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,9 @@
 """Temperature characteristic of the bridge phase: first-order fit, fixed second-order correction, span."""
 
 import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 from typing import Optional
 
 REFERENCE_C = 27.0
@@ -104,3 +106,19 @@ def characterise(temperatures, phases, stored_curvature):
                           corrected_slope_deg_per_k=corrected_slope,
                           residual_corrected_k=residual_corrected_k,
                           span_deg=max(phases) - min(phases))
+
+
+def read_curvature(path):
+    """The curvature that benches/sweep_fit.py --store keeps from the typical-corner sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file, so there is no stored curvature "
+                       f"(write it with benches/sweep_fit.py --store and the tt run folder)")
+    try:
+        stored = tomllib.loads(path.read_text(errors="replace"))
+    except tomllib.TOMLDecodeError as error:
+        raise FitError(f"{path}: not readable as TOML ({error})") from None
+    value = stored.get("curvature_deg_per_k2")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FitError(f"{path}: curvature_deg_per_k2 is missing or not a finite number")
+    return float(value)

@@ -1,9 +1,4 @@
-"""One-point trim of the sensor phase over a Monte Carlo population.
-
-Each die is measured once at 27 C. Its slope is predicted from the population's mean
-slope and the regression gradient of slope against offset, and its temperature is read
-back from the phase with the fixed curvature of benches/sweep_curvature.toml.
-"""
+"""One-point trim of the sensor phase over a Monte Carlo population."""
 
 import dataclasses
 import math

@@ -7,6 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from cavlet.temperature_fit import FitError, read_curvature
 from cavlet.trim import Coefficients, TrimError
 from cavlet.trim_words import (QUANTISATION_LIMIT_K, ContentsError, WordError, contents_text, decode_text, encode,
                                quantisation_error_k)
@@ -75,8 +76,7 @@ def first_line(coefficients_path, run, provisional):
 
 def write(coefficients_path, curvature_path, output):
     coefficients, sigma_offset, provisional, run = read_study(coefficients_path)
-    _, stored = read_toml(curvature_path, "stored curvature")
-    curvature = number(stored, "curvature_deg_per_k2", curvature_path)
+    curvature = read_curvature(curvature_path)
 
     error_k = quantisation_error_k(coefficients, sigma_offset, curvature)
     if error_k > QUANTISATION_LIMIT_K:
@@ -103,7 +103,7 @@ def main():
 
     try:
         error_k, words = write(arguments.coefficients, arguments.curvature, arguments.output)
-    except (GeneratorError, WordError, ContentsError, TrimError) as error:
+    except (GeneratorError, FitError, WordError, ContentsError, TrimError) as error:
         print(f"write_trim_words: {error}", file=sys.stderr)
         return 1
 
