@@ -144,7 +144,10 @@ First review
        and benches are the same as at e013527, so the rise from 1155 s does
        not come from the design. Short pytest runs shared the machine during
        this run, and the plan records 2040 s for the same checks on a shared
-       machine. The
+       machine. With the trim bench in place, .ci/run on a clean clone of
+       d6e7521 with an empty HOME took 1489 s on eight cores on 20 December
+       2026, of which the wien_bridge run's checks took 1322 s (spec 457 s,
+       faults 828 s), and the trim bench alone took 34 s on two cores. The
        trim_rom and CACE runs of the budget do not exist yet, so the row
        stays open until the timing covers them.
    * - DR4

@@ -2,13 +2,13 @@
 
 What a user of the sensor tile buys is the temperature error after trim. This note measures it on the extracted bridge core under the kit's process and mismatch statistics, shows where it comes from, and derives the trim words that the ROM holds. The bench is `trim` in signoff/wien_bridge.toml, the study code is `cavlet/trim.py`, and the words are described in "Trim ROM", section ROM datasheet.
 
-All figures here come from `signoff sim signoff/wien_bridge.toml trim --corner tt` (signoff 1.6c, 20 Dec 2026) and from `make trim-breakdown`, which reruns the same bench once for each draw below. Both were run on the commit that adds the bench. A figure that is an estimate and not a run says so.
+All figures here come from `signoff sim signoff/wien_bridge.toml trim --corner tt` (signoff 1.6c, 20 Dec 2026) and from `make trim-breakdown`, which reruns the same bench once for each draw below. Both were run on a480799, the commit that adds the bench, and the CI run of d6e7521 gave the same trim.error_k. A figure that is an estimate and not a run says so.
 
 ## The bench
 
 The bench runs wien_core as extracted with "rc" at tt only, since the samples draw the process spread that the corners stand for. It runs 40 samples with the fixed seeds 1 to 40, each as one ngspice process with one thread in a folder of its own, and a pool of workers runs them side by side. A 41st run with signoff's header unchanged gives the nominal die.
 
-Each sample runs the sweep deck with its loop set to the sweep bench's 14 temperatures plus 27 C, at 500 kHz, with the deck's reset before each point. The sensor phase of a point is its bridge phase plus the drive lag at tt, formed by `sensor_phase_deg`, which the summed-phase row also uses. The lag comes from benches/drive_lag.toml, which `benches/drive_fit.py --store` wrote from the run of `signoff sim signoff/wien_bridge.toml drive --corner tt` on 20 Dec 2026, and it is taken straight between its three temperatures.
+Each sample runs the sweep deck with its loop set to the sweep bench's 14 temperatures plus 27 C, at 500 kHz, with the deck's reset before each point. The sensor phase of a point is its bridge phase with the drive lag at tt added as a delay, so the lag lowers it. `sensor_phase_deg` forms this sum, and the summed-phase row uses the same code. The lag comes from benches/drive_lag.toml, which `benches/drive_fit.py --store` wrote from the run of `signoff sim signoff/wien_bridge.toml drive --corner tt` on 20 Dec 2026, and it is taken straight between its three temperatures.
 
 | temperature | drive lag |
 |---|---|
@@ -147,8 +147,11 @@ The 4 % between the two is the sample's own fit residual, which the hand sum tak
 
 Quantisation alone moves the read-back temperature by at most 0.0042 K over −40 to 85 C for dies within three sigma of the mean offset, as the generator printed. Trimmed with these words, the samples give 0.495 K against 0.494 K with the exact coefficients.
 
+## Run time
+
+The 41 runs take about 54 s of processor time together. In the CI run of d6e7521 on eight cores the bench took 17.5 s beside the other benches of `signoff run`. On two cores alone, `taskset -c 0,1 signoff sim signoff/wien_bridge.toml trim --corner tt` took 34 s.
+
 ## Not covered
 
 - The drivers are not drawn in the Monte Carlo. The lag's spread over process and supply, which a one-point trim also cannot remove, is carried apart in the accuracy budget (DR24).
 - The wires' TC and any spread of TC are not in the kit's statistics, so the figures above are a floor for silicon, not a forecast.
-- The bench adds about 13 s of wall time on 8 cores to `signoff run` (about 57 s of ngspice time over all samples).
