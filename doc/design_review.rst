@@ -147,9 +147,12 @@ First review
        machine. With the trim bench in place, .ci/run on a clean clone of
        d6e7521 with an empty HOME took 1489 s on eight cores on 20 December
        2026, of which the wien_bridge run's checks took 1322 s (spec 457 s,
-       faults 828 s), and the trim bench alone took 34 s on two cores. The
-       trim_rom and CACE runs of the budget do not exist yet, so the row
-       stays open until the timing covers them.
+       faults 828 s), and the trim bench alone took 34 s on two cores.
+       Under ``taskset -c 0,1`` the same .ci/run on a clean clone of 88dfe74,
+       which differs from d6e7521 only in the notes, took 2469 s, of which
+       the wien_bridge run's checks took 2328 s (spec 1257 s, faults 980 s)
+       and the trim bench 43 s. The trim_rom and CACE runs of the budget do
+       not exist yet, so the row stays open until the timing covers them.
    * - DR4
      - medium
      - The area row judges the bounding box. A TopMetal1 track between MIM
@@ -304,10 +307,12 @@ must keep". The ROM is not built yet, so all three wait on the pending list.
      - Covered. The ROM's contents file holds the gradient in word 2, and
        "Trim ROM", section "ROM datasheet", gives its unit, scale, sign
        format and addresses. ``tests/test_trim_words.py`` decodes the
-       committed file back to the study's coefficients within one LSB, and
-       fails on two swapped nibbles of a word, on each of the 64 bits
-       flipped, and on a missing or garbled file (case gradient_decode).
-       The ROM itself is not built yet.
+       committed file back to the study's coefficients within one LSB. The
+       decode fails on the committed file with two nibbles of the gradient
+       swapped, with its sign bit flipped or with a line garbled, on a
+       written file with each of its 64 bits flipped in turn, and on a
+       missing file (case gradient_decode). The ROM itself is not built
+       yet.
 
 Review of the model, whole-block, delay and primitives work
 -----------------------------------------------------------

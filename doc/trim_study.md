@@ -149,7 +149,7 @@ Quantisation alone moves the read-back temperature by at most 0.0042 K over −4
 
 ## Run time
 
-The 41 runs take about 54 s of processor time together. In the CI run of d6e7521 on eight cores the bench took 17.5 s beside the other benches of `signoff run`. On two cores alone, `taskset -c 0,1 signoff sim signoff/wien_bridge.toml trim --corner tt` took 34 s.
+The 41 runs take about 54 s of processor time together. In the CI run of d6e7521 on eight cores the bench took 17.5 s beside the other benches of `signoff run`. On two cores alone, `taskset -c 0,1 signoff sim signoff/wien_bridge.toml trim --corner tt` took 34 s, and in the run of .ci/run under `taskset -c 0,1` on 88dfe74 the bench took 43 s.
 
 ## Not covered
 
