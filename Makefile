@@ -39,10 +39,10 @@ plot: build $(VENV)/installed
 	$(SIGNOFF) sim signoff/wien_bridge.toml sweep
 	$(PYTHON) scripts/plot_sweep.py build/signoff/wien_bridge.sim.sweep/spec/sweep doc/sweep_phase.png
 
-# The breakdown of trim.error_k in doc/trim_study.md. The tt run of the trim bench
-# leaves signoff's header and the extracted core, and each draw reruns the bench on
-# them with one statistic of the kit drawn alone. A draw that moves nothing is refused
-# by the bench, and the loop goes on to the next one.
+# The breakdown of trim.error_k in the design notes "Monte Carlo temperature study
+# and trim". The tt run of the trim bench leaves signoff's header and the extracted
+# core, and each draw reruns the bench on them with one statistic of the kit drawn
+# alone. A draw that moves nothing is refused by the bench, and the loop goes on.
 TRIM_RUN := build/signoff/wien_bridge.sim.trim/spec/trim/tt
 DRAWS := all process mismatch resistor_mismatch capacitor_mismatch rsh_rppd cap_carea res_area res_rpara cap_cpara
 

@@ -2,20 +2,17 @@
 
 import argparse
 import datetime
-import math
 import os
 import sys
 from pathlib import Path
 
 from cavlet.command_bench import BenchError, run_corner, signoff_version
-from cavlet.spice import SpiceError, wrdata_table
+from cavlet.sensor_phase import PhaseError, sweep_points
 from cavlet.temperature_fit import FitError, characterise, curvature, read_curvature as stored_curvature
 
 ROOT = Path(__file__).resolve().parent.parent
 CURVATURE = ROOT / "benches" / "sweep_curvature.toml"
 DATA = "sweep.data"
-HEADING = ["frequency", "temp_c", "phase_deg"]
-DRIVE_HZ = 500e3
 GRID_C = [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 85]
 STORE_CORNER = "tt"
 STORE_COMMAND = "signoff sim signoff/wien_bridge.toml sweep --corner tt"
@@ -26,16 +23,9 @@ def read_sweep(path):
     if not path.is_file():
         raise BenchError(f"{path}: no such file, so the deck wrote no sweep")
     try:
-        rows = wrdata_table(path.read_text(errors="replace"), HEADING, str(path))
-    except SpiceError as error:
+        temperatures, phases = sweep_points(path.read_text(errors="replace"), str(path))
+    except PhaseError as error:
         raise BenchError(str(error)) from None
-
-    temperatures, phases = [], []
-    for number, (frequency, celsius, phase) in enumerate(rows, start=2):
-        if not math.isclose(frequency, DRIVE_HZ, rel_tol=1e-9):
-            raise BenchError(f"{path} line {number}: the point is at {frequency:g} Hz, not at {DRIVE_HZ:g} Hz")
-        temperatures.append(celsius)
-        phases.append(phase)
 
     found = sorted(temperatures)
     if len(found) != len(GRID_C) or any(abs(a - b) > 1e-9 for a, b in zip(found, GRID_C)):

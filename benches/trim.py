@@ -14,8 +14,7 @@ from cavlet import trim, trim_words
 from cavlet.command_bench import (BenchError, check_ports, check_temperature, deck_text, loop_over, run_ngspice,
                                   settings, signoff_version)
 from cavlet.monte_carlo import DrawError, statistical_header
-from cavlet.sensor_phase import PhaseError, read_lag_table, sensor_phase_deg
-from cavlet.spice import SpiceError, wrdata_table
+from cavlet.sensor_phase import PhaseError, read_lag_table, sensor_phase_deg, sweep_points
 from cavlet.temperature_fit import FitError, read_curvature
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +27,6 @@ CONTENTS = ROOT / "cavlet" / "rom" / "contents.txt"
 RESULTS = "population.toml"
 
 CORE_PORTS = ["DP", "DN", "OUTP", "OUTN", "VSS"]
-DRIVE_HZ = 500e3
 SEEDS = tuple(range(1, 41))
 STORE_CORNER = "tt"
 STORE_COMMAND = "signoff sim signoff/wien_bridge.toml trim --corner tt"
@@ -85,18 +83,14 @@ def read_sheet(log_text, source):
 def read_table(text, grid, source):
     """Bridge phases of a sample's sweep, which must hold every grid temperature in order."""
     try:
-        rows = wrdata_table(text, ["frequency", "temp_c", "phase_deg"], source)
-    except SpiceError as error:
+        temperatures, phases = sweep_points(text, str(source))
+    except PhaseError as error:
         raise BenchError(str(error)) from None
-    temperatures = [row[1] for row in rows]
-    if len(rows) != len(grid) or any(abs(a - b) > 1e-9 for a, b in zip(temperatures, grid)):
+    if len(temperatures) != len(grid) or any(abs(a - b) > 1e-9 for a, b in zip(temperatures, grid)):
         listed = " ".join(f"{celsius:g}" for celsius in temperatures) or "none"
         raise BenchError(f"{source}: temperatures {listed} C, expected the grid "
                          f"{' '.join(f'{celsius:g}' for celsius in grid)} C")
-    for frequency, celsius, _ in rows:
-        if not math.isclose(frequency, DRIVE_HZ, rel_tol=1e-9):
-            raise BenchError(f"{source}: the point at {celsius:g} C is at {frequency:g} Hz, not {DRIVE_HZ:g} Hz")
-    return [row[2] for row in rows]
+    return phases
 
 
 def run_sample(folder, header_text, netlist, netlist_text, init, grid, lags, seed, draw):

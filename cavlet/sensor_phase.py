@@ -109,6 +109,19 @@ def table_phase(path, heading):
         raise PhaseError(f"{path}: {error}") from None
 
 
+def sweep_points(text, source):
+    """Temperatures and bridge phases of a table that the sweep deck writes, every point at f_drive."""
+    try:
+        rows = wrdata_table(text, ["frequency", "temp_c", "phase_deg"], source)
+    except SpiceError as error:
+        raise PhaseError(str(error)) from None
+    for number, (frequency, celsius, _) in enumerate(rows, start=2):
+        if not math.isclose(frequency, DRIVE_HZ, rel_tol=1e-9):
+            raise PhaseError(f"{source} line {number}: the point at {celsius:g} C is at {frequency:g} Hz, "
+                             f"not at {DRIVE_HZ:g} Hz")
+    return [row[1] for row in rows], [row[2] for row in rows]
+
+
 def drive_lag_mdeg(path):
     """Lag of the drive behind the clocks in one table that the drive deck writes."""
     phase, _ = table_phase(path, DRIVE_HEADING)

@@ -238,7 +238,7 @@ def test_table_gives_its_phases():
 
 @pytest.mark.parametrize("text, message", [
     (table(GRID[1:], falling(GRID[1:])), "temperatures -30 .* C, expected the grid -40 "),
-    (table(GRID, falling(GRID), frequency=400e3), "the point at -40 C is at 400000 Hz, not 500000 Hz"),
+    (table(GRID, falling(GRID), frequency=400e3), "the point at -40 C is at 400000 Hz, not at 500000 Hz"),
     ("temp_c phase_deg\n", "no heading of frequency, temp_c and phase_deg"),
 ])
 def test_bad_table_fails(text, message):
