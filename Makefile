@@ -5,10 +5,10 @@ SIGNOFF := signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-CELLS := rppd_array cmim_array wien_core driver_pair wien_bridge
+CELLS := rppd_array cmim_array wien_core driver_pair wien_bridge trim_rom
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py)
+GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py cavlet/rom/*.py) cavlet/rom/contents.txt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build test check-rings check-arrays pending plot trim-breakdown
@@ -33,6 +33,12 @@ build/gds/%.gds: $(GENERATORS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.sh
 	scripts/netlist.sh $* $@
+
+# The ROM's schematic takes the array from the contents file through the symbol of rom_array
+build/netlist/trim_rom.spice: build/netlist/rom_array.spice $(wildcard xschem/rom_*.sch xschem/rom_*.sym)
+
+build/netlist/rom_array.spice: cavlet/rom/contents.txt cavlet/rom/contents.py scripts/write_rom_array.py $(VENV)/installed
+	$(PYTHON) scripts/write_rom_array.py cavlet/rom/contents.txt $@
 
 # The phase plot of doc/bridge_model.md, from a fresh sweep at every corner
 plot: build $(VENV)/installed

@@ -20,7 +20,10 @@ def library():
 
 
 def place(layout, device, parameters):
-    """A static cell of the device with these parameters, inside layout."""
+    """A static cell of the device with these parameters, inside layout, drawn once per layout."""
+    name = f"{device}_" + "_".join(f"{key}{value}" for key, value in sorted(parameters.items())).replace(".", "p")
+    if layout.has_cell(name):
+        return layout.cell(name)
     declaration = library().layout().pcell_declaration(device)
     if declaration is None:
         raise RuntimeError(f"{LIBRARY} has no PCell {device}")
@@ -32,5 +35,5 @@ def place(layout, device, parameters):
     if variant is None:
         raise RuntimeError(f"{LIBRARY} could not make {device} from {parameters}")
     static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
-    static.name = f"{device}_" + "_".join(f"{name}{value}" for name, value in sorted(parameters.items())).replace(".", "p")
+    static.name = name
     return static

@@ -195,13 +195,16 @@ def _check_size(kind, width, fingers, length):
     check_range(model, "length", length, kit_um(f"{pcell_name}_minL"), kit_um(f"{pcell_name}_maxL"))
 
 
-def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_reach=1.0, tap=False):
+def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_reach=1.0, tap=False,
+           drain_via=True):
     """One sg13_hv_nmos or sg13_hv_pmos with its gate, source and drain straps.
 
     width is the total width in um. source_reach and drain_reach say how far the
     source straps reach below the Activ and the drain straps above it. With tap,
     a substrate or well tap strip is drawn across the source ends and tied to
-    the sources, and the source straps reach it unless told otherwise.
+    the sources, and the source straps reach it unless told otherwise. Without
+    drain_via, each drain keeps its Metal1 strip only, for a caller that draws
+    the Via1 itself, as the ROM's bitcell does where it stores a 0.
     """
     if kind not in HV_MOS:
         raise ValueError(f"unknown MOS kind {kind!r}, expected one of {', '.join(HV_MOS)}")
@@ -211,7 +214,7 @@ def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_r
     _check_size(kind, width, fingers, length)
 
     device = pcell.place(layout, HV_MOS[kind]["pcell"], {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)})
-    cell = layout.create_cell(f"{device.name}_strapped")
+    cell = layout.create_cell(f"{device.name}_strapped" if drain_via else f"{device.name}_open_drain")
     cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
     mos = Transistor(cell, kind, width, fingers, length)
     top = mos.finger
@@ -235,7 +238,8 @@ def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_r
     for index in range(fingers + 1):
         x = mos.terminal_x(index)
         count = max(int((top - 0.2 - RULES["V1.a"]) / pitch) + 1, 1)
-        cuts(cell, "Via1", x, on_grid(top / 2), 1, count, RULES["V1.a"], RULES["V1.b"])
+        if index % 2 == 0 or drain_via:
+            cuts(cell, "Via1", x, on_grid(top / 2), 1, count, RULES["V1.a"], RULES["V1.b"])
         if index % 2 == 0:
             strap = (x - half, -source_reach, x + half, top)
             box(cell, "Metal1", *strap)
@@ -243,7 +247,11 @@ def hv_mos(layout, kind, width, fingers, length=None, source_reach=None, drain_r
             mos.sources.append(strap)
         else:
             # a drain strip of a narrow finger reaches below the Activ for the Metal1 area (M1.d)
-            box(cell, "Metal1", x - half, min(0, top - 0.35), x + half, top)
+            strip = (x - half, min(0, top - 0.35), x + half, top)
+            box(cell, "Metal1", *strip)
+            if not drain_via:
+                mos.drains.append(strip)
+                continue
             strap = (x - DRAIN_WIDTH / 2, 0, x + DRAIN_WIDTH / 2, top + drain_reach)
             box(cell, "Metal2", *strap)
             mos.drains.append(strap)

@@ -120,6 +120,7 @@ def contact_row(cell, start, end, across, pitch, along_x):
     used = (count - 1) * pitch
     first = start + ((end - start) - used) / 2
     for index in range(count):
-        place = round(first + index * pitch, 3)
+        # snapped to the 5 nm grid, which a centred row of any length can leave
+        place = round(round((first + index * pitch) / 0.005) * 0.005, 3)
         x, y = (place, across) if along_x else (across, place)
         square(cell, "Cont", x, y, RULES["Cnt.a"])

@@ -2,13 +2,13 @@
 
 import dataclasses
 import math
-import re
 from pathlib import Path
 
+from cavlet.rom import contents
+from cavlet.rom.contents import ADDRESSES, ContentsError
 from cavlet.temperature_fit import REFERENCE_C
 from cavlet.trim import Coefficients, predicted_slope, read_back
 
-ADDRESSES = 16
 NIBBLES_PER_WORD = 4
 
 # Largest change of read-back temperature that quantising the coefficients may make
@@ -22,15 +22,9 @@ TEMPERATURES_C = tuple(range(-40, 86))
 CRC_POLYNOMIAL = 0x1021
 CRC_INITIAL = 0xFFFF
 
-DATA_LINE = re.compile(r"(\S+) (\S+)")
-
 
 class WordError(ValueError):
     """Coefficients that the words cannot hold."""
-
-
-class ContentsError(ValueError):
-    """A contents file that does not decode to coefficients."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -122,34 +116,7 @@ def contents_text(coefficients, first_line):
 
 def decode_text(text, source):
     """Coefficients from the text of a contents file, source naming it in every message."""
-    lines = text.split("\n")
-    if lines and lines[-1] == "":
-        lines.pop()
-    if not lines or not lines[0].startswith("#"):
-        raise ContentsError(f"{source} line 1: the file does not open with a comment naming its generator")
-
-    values, data_lines = [], []
-    for number, line in enumerate(lines, start=1):
-        if line.startswith("#"):
-            continue
-        if not line.strip():
-            raise ContentsError(f"{source} line {number}: blank lines are not allowed")
-        found = DATA_LINE.fullmatch(line)
-        if not found or not found[1].isdigit() or not found[1].isascii():
-            raise ContentsError(f"{source} line {number}: expected an address in decimal and four binary digits "
-                                f"separated by one space, found {line[:40]!r}")
-        if len(values) == ADDRESSES:
-            raise ContentsError(f"{source} line {number}: more than {ADDRESSES} data lines")
-        address, data = int(found[1]), found[2]
-        if address != len(values):
-            raise ContentsError(f"{source} line {number}: address {address} where address {len(values)} belongs")
-        if not re.fullmatch(r"[01]{4}", data):
-            raise ContentsError(f"{source} line {number}: data {data[:20]!r} is not four binary digits")
-        values.append(int(data, 2))
-        data_lines.append(number)
-    if len(values) != ADDRESSES:
-        raise ContentsError(f"{source} line {len(lines)}: the file ends after {len(values)} data lines, "
-                            f"expected {ADDRESSES}")
+    values, data_lines = contents.parse(text, source)
 
     words = [sum(values[first + place] << (4 * place) for place in range(NIBBLES_PER_WORD))
              for first in range(0, ADDRESSES, NIBBLES_PER_WORD)]

@@ -23,8 +23,10 @@ faults no_guard_ring, no_dummies, cap_half, driver_narrow,
 stuck_temperature and stuck_drive_temperature, the wien_bridge signoff
 configuration, the primitive test cases with their unit benches and the
 primitives signoff configuration, and the Monte Carlo trim bench with the
-trim words in the ROM's contents file. The Verilog-A model, the trim ROM's
-cells and the CACE runs are not built yet. The floorplan of the whole block
+trim words in the ROM's contents file, and the trim ROM trim_rom with its
+trim_rom signoff configuration and the planted fault flipped_via_lvs. The
+ROM's read and leak benches, the Verilog-A model and the CACE runs are not
+built yet. The floorplan of the whole block
 is in the design notes "Floorplan of the sensor bridge", the block itself in
 "Sensor bridge block", the model and sweep in "Bridge model and temperature
 sweep", and the trim study in "Monte Carlo temperature study and trim".
@@ -256,7 +258,8 @@ These three cases were filed against the trim ROM of the plan. They were
 found by reading, and nothing was simulated. Each one holds for the plan as
 written, which has no address timing and no keeper and stores a correlation.
 Each fix is a rule now written into "Trim ROM", section "Rules the design
-must keep". The ROM is not built yet, so all three wait on the pending list.
+must keep". The ROM is drawn with its address latches and keepers, and the
+benches of R2.1 and R2.2 wait on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +282,9 @@ must keep". The ROM is not built yet, so all three wait on the pending list.
        datasheet states their setup and hold times to the rising edge.
      - The pattern bench changes the address just after each rising edge
        and must still read all 16 words without a wrong bit.
-     - Not built yet, on the pending list.
+     - The address latches are drawn in trim_rom, transparent while the
+       clock is low ("Trim ROM", section "Cells"). The pattern bench is not
+       built yet and stays on the pending list.
    * - R2.2
      - The read clock stops high. Precharge is off, so a selected cell
        without a via leaves its bit line floating, and the leakage of the
@@ -291,7 +296,10 @@ must keep". The ROM is not built yet, so all three wait on the pending list.
        input of each sense inverter, gated by that inverter's output.
      - The leak bench prints leak.idd_na with the clock stopped low and with
        it stopped high, each after the bit lines settle.
-     - Not built yet, on the pending list.
+     - The keepers are drawn in trim_rom. At sf one bitcell is 18.7 times
+       stronger than a keeper at the trip point ("Trim ROM", section
+       "Keeper against one bitcell"). The leak bench is not built yet and
+       stays on the pending list.
    * - R2.3
      - A stored correlation of slope and offset cannot turn a die's one-point
        offset into its slope. That takes the regression gradient
@@ -311,8 +319,8 @@ must keep". The ROM is not built yet, so all three wait on the pending list.
        decode fails on the committed file with two nibbles of the gradient
        swapped, with its sign bit flipped or with a line garbled, on a
        written file with each of its 64 bits flipped in turn, and on a
-       missing file (case gradient_decode). The ROM itself is not built
-       yet.
+       missing file (case gradient_decode). The drawn ROM takes its vias
+       from the same file.
 
 Review of the model, whole-block, delay and primitives work
 -----------------------------------------------------------

@@ -11,9 +11,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import pya  # noqa: E402
 
 from cavlet import cmim_array, driver_pair, rppd_array, wien_bridge, wien_core  # noqa: E402
+from cavlet.rom import trim_rom  # noqa: E402
 
 BUILDERS = {"rppd_array": rppd_array.build, "cmim_array": cmim_array.build, "wien_core": wien_core.build,
-            "driver_pair": driver_pair.build, "wien_bridge": wien_bridge.build}
+            "driver_pair": driver_pair.build, "wien_bridge": wien_bridge.build, "trim_rom": trim_rom.build}
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"

@@ -61,3 +61,28 @@ grep -q "^\.subckt $cell\b" "$out" || fail "$out has no .subckt $cell"
 # xschem writes an empty subcircuit, and exits 0, when it cannot read the schematic.
 devices=$(grep -cv '^\s*$\|^\*\|^\.subckt\|^\.ends' "$out" || true)
 [ "$devices" -gt 0 ] || fail "$out holds no devices"
+
+# Generated subcircuits
+# A symbol whose spice_sym_def includes a file from build/netlist, such as rom_array's, leaves
+# an .include line here. The LVS tool reads only this file, so the line gives way to the file.
+netlist_dir=$(realpath -m "$root/build/netlist")
+include_line="^[[:space:]]*\\.[iI][nN][cC][lL][uU][dD][eE][[:space:]]+[\"']?([^\"'[:space:]]+)"
+expanded=$(mktemp)
+trap 'rm -f "$log" "$expanded"' EXIT
+while IFS= read -r line || [ -n "$line" ]; do
+    if [[ $line =~ $include_line ]]; then
+        included=${BASH_REMATCH[1]}
+        case $included in
+            /*) ;;
+            *) included=$out_dir/$included ;;
+        esac
+        included=$(realpath -m "$included")
+        if [[ $included == "$netlist_dir"/* ]]; then
+            [ -f "$included" ] || fail "$cell includes $included, which does not exist"
+            sed -e '$a\' "$included" >>"$expanded"
+            continue
+        fi
+    fi
+    printf '%s\n' "$line" >>"$expanded"
+done <"$out"
+cat "$expanded" >"$out"

@@ -37,7 +37,10 @@ core under the kit's statistics, trims each one at 27 C and prints the
 temperature error, and `make trim-breakdown` repeats it with one statistic
 drawn at a time. `scripts/write_trim_words.py` writes the trim words into the
 ROM's contents file `cavlet/rom/contents.txt` from the coefficients that
-`benches/trim.py --store` keeps. The design notes are in `doc/`.
+`benches/trim.py --store` keeps. The trim ROM trim_rom, a via-programmed 16 × 4
+array with its precharge, column mux, sense inverters, latches and decoder, is
+drawn from that file and signed off by `signoff/trim_rom.toml`. Its read and
+leak benches are not built yet. The design notes are in `doc/`.
 
 ## Tools
 
@@ -56,8 +59,8 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study and the trim words; `cavlet/rom/` holds the ROM's contents file |
-| `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister, the sweep plot and the writer of the trim words |
+| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, the logic rows, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study and the trim words; `cavlet/rom/` holds the ROM's cells, one module each, and its contents file |
+| `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister, the sweep plot, the writer of the trim words and the writer of the ROM array's netlist |
 | `xschem/` | schematics and symbols |
 | `benches/` | testbenches and command benches, with the curvature, drive lag and trim coefficients that they store from named runs |
 | `signoff/` | configurations, the locked limits files, the pending list |

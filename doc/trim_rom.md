@@ -1,6 +1,6 @@
 # Trim ROM
 
-The trim ROM holds the one-point trim coefficients of the sensor in 16 words of 4 bits. This note describes the design planned in "cavlet architecture", section "Trim ROM". The array is not built yet. The encoding of its words and the generator of its contents file are, and the ROM datasheet below describes them. The cases behind the rules at the end wait on the pending list.
+The trim ROM holds the one-point trim coefficients of the sensor in 16 words of 4 bits. This note describes the design planned in "cavlet architecture", section "Trim ROM", as it is drawn in the cell trim_rom. signoff/trim_rom.toml signs it off in DRC, LVS and extraction. Its read and leak benches are not built yet, so the rows that they measure wait on the pending list, and the figures below come from a sizing bench that reads one word.
 
 ## Array
 
@@ -18,6 +18,114 @@ For example, words 0 and 2 share their bit lines but sit on different word lines
 ## Read cycle
 
 A read takes one cycle of the 1 MHz clock. While the clock is low, PMOS devices precharge every bit line to VDD and all word lines are low. When the clock rises, precharge turns off and the addressed word line rises. A bit line with a via on that row discharges, and one without a via stays high. The mux passes the selected bit line to a sense inverter with a high trip point, so a line that starts to fall is read as a 0 early. A latch captures the output at the falling edge. The devices are sized for microwatt reads and low standby leakage.
+
+## Cells
+
+Each cell has its own module in cavlet/rom/, an xschem schematic and symbol of the same name in xschem/, and a builder that takes its sizes as keyword parameters and returns its pins.
+
+| cell | module | devices | what it does |
+|---|---|---|---|
+| rom_bitcell | bitcell.py | 1 | one nmos, gate on the word line, source on VSS, drain left on Metal1 |
+| rom_array | array.py | 64 | 8 × 8 bitcells, Metal2 bit lines and a Via1 for every 0 |
+| rom_precharge | precharge.py | 8 | one pmos per bit line, on while CK is low |
+| rom_column_mux | column_mux.py | 16 | a transmission gate from each bit line to the sense node of its output bit |
+| rom_sense | sense.py | 12 | four sense inverters, each with its keeper |
+| rom_latch | latch.py | 8 | a latch that is transparent while G is high, placed four times for the address and four times for the outputs |
+| rom_decoder | decoder.py | 80 | a NAND4 of CK and three address bits and a word-line driver for each word line |
+| rom_clock | clock.py | 4 | two inverters, CKB the inverted clock and CK the buffered one |
+| trim_rom | trim_rom.py | 248 in all | the top cell |
+
+The address latches take G = CKB and GB = CK, so they pass the address while the clock is low and hold it while it is high. The output latches take G = CK and GB = CKB, so they follow the sense inverters while the clock is high and hold what they had at the falling edge. Q[j] is the output latch's QB, because the sense inverter gives the complement of the stored bit.
+
+The array has no schematic of its own. scripts/write_rom_array.py writes its netlist into build/netlist/rom_array.spice from the contents file, and the symbol xschem/rom_array.sym includes that file, which scripts/netlist.sh then pastes into the netlist of trim_rom. A bitcell that stores a 1 has its drain on a net of its own, OPEN_row_column, as the drawn cell has.
+
+## Floorplan
+
+All logic cells are drawn by cavlet/logic_row.py as one row of devices under a routing channel. Each device stands on its group's supply rail, which is a tap strip with Metal1 on it, p+ under the nmos and n+ inside the NWell under the pmos. Every terminal that is not a supply rises on a Metal2 stub into the channel, where each net runs on a Metal3 track of its own. The array is drawn apart, with its bit lines and word-line columns rising to its top edge.
+
+In trim_rom the cells stand in two rows about one channel. The lower row faces up and brings its pins into the channel on Metal2. The upper row is drawn upside down and brings its pins down on Metal4, so the two rows never share a metal in the channel. The array stands in the upper row beside the decoder, and the precharge and the column mux stand under it in the lower row. A closed p+ tap ring on Metal1 encloses everything and is VSS. Every nmos rail and the array's VSS strap run straight to it. The latches and the clock buffer stand at the right-hand end of the rows, so the signal pins leave the channel at the right edge and VDD leaves it at the left edge.
+
+| figure | value | from |
+|---|---|---|
+| size | 215.16 µm × 40.23 µm | the layout build |
+| area | 8834 µm² | trim_rom.area_um2 of `signoff run signoff/trim_rom.toml` |
+| devices | 248, of which 64 are bitcells | LVS of the same run |
+| vias that store a 0 | 28 of 64 | the layout build, for the committed contents |
+
+The plan expected about 100 devices. The bitcells, precharge, mux and sense inverters come to 100, and the eight static latches and the decoder, with a NAND4 and a driver for each word line, add 148.
+
+## Sizing
+
+Every device is an sg13_hv device at the kit's minimum length, except the keeper, and most are at the minimum width of 0.3 µm. A 1 MHz read leaves hundreds of nanoseconds for each step, so speed asks for nothing larger, and small devices keep the switched capacitance and the leakage down.
+
+| device | W / L (µm) | reason |
+|---|---|---|
+| bitcell nmos | 0.3 / 0.45 | one cell sinks 108 µA at ss at the trip point, which discharges a bit line in nanoseconds, and a minimum drain adds the least capacitance to the line |
+| precharge pmos | 0.3 / 0.4 | restores a bit line in a few nanoseconds of the 500 ns low phase |
+| mux nmos and pmos | 0.3 / 0.45, 0.3 / 0.4 | a full transmission gate, so the sense node follows the bit line to both rails |
+| sense pmos | 2.0 / 0.4 | wide against the minimum nmos, for a trip point above mid-rail |
+| sense nmos | 0.3 / 0.45 | minimum |
+| keeper pmos | 0.3 / 4.0 | long, so that it holds a floating line with microamps and one cell still overcomes it |
+| latch pass devices | 0.3 / 0.45, 0.3 / 0.4 | minimum |
+| latch inverters | 0.3 / 0.45, 0.6 / 0.4 | the pmos twice as wide, for edges of about equal speed |
+| decoder stack nmos | 0.6 / 0.45 | four in series, so twice the minimum width |
+| decoder NAND pmos | 0.3 / 0.4 | four in parallel |
+| word-line driver | 0.3 / 0.45, 0.6 / 0.4 | eight minimum gates and up to 85 fF of wire |
+| clock inverters | 0.6 / 0.45 and 1.2 / 0.4, then 1.0 / 0.45 and 2.0 / 0.4 | CK reaches 40 gates and about 140 fF of wire across the whole ROM |
+
+### Keeper against one bitcell
+
+The keeper is strongest against the cell at sf, with slow nmos and fast pmos at 3.0 V and −40 C. The bench benches/keeper.sp holds the line with the keeper fully on and one cell pulling it down, and finds the trip point of the sense inverter. The figures are from `signoff sim signoff/trim_rom.toml keeper` (signoff 1.6c, 20 December 2026).
+
+| corner | trip point (V) | cell at the trip point (µA) | keeper at the trip point (µA) | ratio | line with the keeper on (mV) |
+|---|---|---|---|---|---|
+| tt | 1.876 | 161.7 | 7.15 | 22.6 | 36 |
+| ss | 1.701 | 107.8 | 4.47 | 24.1 | 30 |
+| ff | 2.115 | 193.4 | 7.41 | 26.1 | 41 |
+| sf | 1.702 | 144.0 | 7.72 | 18.7 | 33 |
+| fs | 1.594 | 166.7 | 7.26 | 22.9 | 29 |
+
+At sf the cell is 18.7 times stronger than the keeper at the trip point, and with the keeper fully on the line still settles at 33 mV, 1.67 V below the trip point. Once the sense output rises the keeper turns off. By hand, a keeper ten times longer than a minimum pmos carries about a tenth of its current. The same run gives the minimum pmos 70.4 µA at the trip point at sf, so about 7 µA, against the keeper's 7.7 µA.
+
+### Bit-line capacitance
+
+A bit line runs 17 µm on Metal2 over its column of the array, drops through Via2 and Via3 to the channel and runs about 50 µm on a Metal3 track to the precharge and the mux, where Metal2 stubs take it down to the three drains. From the drawn area and perimeter of bit line 0 and the kit's area and fringe capacitance to substrate in Magic's extraction rules, the wire has 7.5 fF to substrate, counted as if nothing shielded it. Its Metal3 track has a neighbouring track 0.22 µm away on each side over most of its length, and a parallel-plate estimate with the fringe doubled gives about 0.16 fF/µm to each, or about 16 fF. The wire then comes to about 23 fF by hand. The drains add their junctions, which the device models carry and the extraction leaves out.
+
+The extraction (`signoff extract signoff/trim_rom.toml trim_rom`, 20 December 2026) gives bit line 0 30.5 fF, of which 4.1 fF is to VSS and 26.4 fF is coupling, 7.0 and 6.8 fF of it to the two word-line tracks beside it in the channel. The eight bit lines have 22.1 to 34.4 fF. The hand count is low by about a quarter, as it leaves out the crossings with the stubs of other nets.
+
+### Discharge at ss
+
+The sizing bench benches/sizing.sp reads address 11 twice at 1 MHz. That address holds 0000, so every output reads a 0, and its word line holds seven of the eight vias of its row. The bench measures from the second rising clock edge to word line 5, to the sense node of Q[0] and to Q[0], each through VDD/2. The figures are from `signoff sim signoff/trim_rom.toml sizing` (signoff 1.6c, 20 December 2026).
+
+| corner | clock to word line (ns) | clock to sense node (ns) | clock to Q[0] (ns) |
+|---|---|---|---|
+| tt | 2.72 | 3.94 | 5.02 |
+| ss | 3.85 | 5.70 | 7.25 |
+| ff | 2.46 | 3.53 | 4.46 |
+| sf | 2.56 | 3.80 | 4.86 |
+| fs | 2.67 | 3.77 | 4.82 |
+
+By hand at ss, the cell's 108 µA takes the bit line and the sense node, 61 fF together in the extraction, from 3.0 V to 1.5 V in 0.85 ns. Added to the word line's 3.85 ns, that gives 4.7 ns against the 5.70 ns simulated, where the cell conducts less while its word line is still rising. Either way the read ends within 8 ns of the rising edge, far inside the 500 ns high phase.
+
+### Read energy and standby leakage, first estimate
+
+The same bench integrates the supply current over one whole cycle of the second read, and averages it over the last microsecond of a run in which the clock has stayed low for 3 µs.
+
+| corner | energy per read (pJ) | supply current with the clock stopped low (nA) |
+|---|---|---|
+| tt | 14.3 | 0.046 |
+| ss | 11.4 | 0.11 |
+| ff | 17.9 | 2.0 |
+| sf | 11.5 | 0.025 |
+| fs | 11.4 | 0.025 |
+
+The standby current is well inside the 10 nA of the stretch row standby_leakage at every corner. The read energy is about three times the 5 pJ of the stretch row read_energy. By hand, the nets that switch in every read of this word carry about 0.97 pF of wiring capacitance in the extraction (CK 140 fF, CKB 94 fF, the word line 70 fF, seven bit lines 214 fF, and the sense, sense output and Q nets 453 fF), which at 3.3 V is 10.6 pJ before the gates and junctions. Most of it is coupling between the long, closely packed tracks of the channel, because the cells stand in two rows about 210 µm long. Q also pulses high at each rising edge before a 0 is read, since the output latch follows the sense inverter while the clock is high, so its capacitance is charged once more in every such read. A floorplan that puts the read path beside the array and spaces its tracks is the lever for the stretch row. The read bench will measure the row itself.
+
+### Read timing
+
+Q[3:0] is valid from the falling edge of the clock until the next rising edge. While the clock is high, the output latches follow the sense inverters, so a Q that holds a 0 rises to 1 for a few nanoseconds after the rising edge and falls again once its bit line has discharged. A reader should take Q while the clock is low.
+
+At the falling edge CKB rises one inverter delay before CK falls. In that window the address latches start to open while the word line is still enabled and the output latches are still open. A new address then has to pass a latch, two inverters, the decoder or the mux and the sense inverter before it can change a Q, so the output latch closes first, but only by a few gate delays. The read bench of the next issue should also move the address just before a falling edge.
 
 ## Contents
 
@@ -65,7 +173,17 @@ The contents file is text. Lines that start with # are comments, and the first l
 
 The decoder in cavlet/trim_words.py refuses a missing file, a blank line, a line it cannot parse, data that are not four binary digits, an address out of order, any count of data lines other than 16, and a check word that does not match. Its message names the file and the line.
 
-The setup and hold times of the address latches to the rising clock edge, which the first rule below asks for, belong in this section as well. They wait on the drawn array.
+### Pins
+
+| pin | direction | layer and place |
+|---|---|---|
+| A[3:0] | input | Metal3, right edge |
+| CLK | input | Metal3, right edge |
+| Q[3:0] | output | Metal3, right edge |
+| VDD | supply | Metal3, left edge |
+| VSS | supply | Metal1, the tap ring, labelled on its left side |
+
+The setup and hold times of the address latches to the rising clock edge, which the first rule below asks for, belong in this section as well. They wait on the read bench.
 
 ## Rules the design must keep
 
