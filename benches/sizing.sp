@@ -24,6 +24,7 @@ vclk clk 0 pwl(0 0 {period / 2} 0 {period / 2 + edge} {vdd} {period} {vdd} {peri
 .csparam quiet = {stop - period}
 .csparam stop = {stop}
 .csparam half_vdd = {vdd / 2}
+.csparam upper = {0.9 * vdd}
 .csparam supply = {vdd}
 
 * Gear integration, as the trapezoidal rule leaves the supply current ringing at
@@ -35,13 +36,15 @@ vclk clk 0 pwl(0 0 {period / 2} 0 {period / 2 + edge} {vdd} {period} {vdd} {peri
 set num_threads=1
 run
 
-* Second read and its energy
+* Second read and its energy. Bit line 1 carries D0 of address 11.
 meas tran word_line_ns trig v(clk) val=$&half_vdd rise=2 targ v(xdut.wl[5]) val=$&half_vdd rise=1 td=$&second_edge
 meas tran discharge_ns trig v(clk) val=$&half_vdd rise=2 targ v(xdut.s[0]) val=$&half_vdd fall=1 td=$&second_edge
+meas tran fall_ns trig v(xdut.bl[1]) val=$&upper fall=1 td=$&second_edge targ v(xdut.bl[1]) val=$&half_vdd fall=1 td=$&second_edge
 meas tran output_ns trig v(clk) val=$&half_vdd rise=2 targ v(q0) val=$&half_vdd fall=1 td=$&second_edge
 meas tran charge integ i(vdd) from=$&cycle_start to=$&cycle_end
 let word_line_ns = 1e9 * word_line_ns
 let discharge_ns = 1e9 * discharge_ns
+let fall_ns = 1e9 * fall_ns
 let output_ns = 1e9 * output_ns
 let energy_pj = -1e12 * charge * $&supply
 
@@ -49,6 +52,6 @@ let energy_pj = -1e12 * charge * $&supply
 * may leave a latch at mid-rail.
 meas tran standby avg i(vdd) from=$&quiet to=$&stop
 let standby_na = -1e9 * standby
-print word_line_ns discharge_ns output_ns energy_pj standby_na
+print word_line_ns discharge_ns fall_ns output_ns energy_pj standby_na
 .endc
 .end

@@ -24,9 +24,9 @@ stuck_temperature and stuck_drive_temperature, the wien_bridge signoff
 configuration, the primitive test cases with their unit benches and the
 primitives signoff configuration, and the Monte Carlo trim bench with the
 trim words in the ROM's contents file, and the trim ROM trim_rom with its
-trim_rom signoff configuration and the planted fault flipped_via_lvs. The
-ROM's read and leak benches, the Verilog-A model and the CACE runs are not
-built yet. The floorplan of the whole block
+read and leak benches, its signoff configuration and the planted faults
+flipped_via_lvs, flipped_via_read, address_latch_open and no_keeper. The
+Verilog-A model and the CACE runs are not built yet. The floorplan of the whole block
 is in the design notes "Floorplan of the sensor bridge", the block itself in
 "Sensor bridge block", the model and sweep in "Bridge model and temperature
 sweep", and the trim study in "Monte Carlo temperature study and trim".
@@ -258,8 +258,8 @@ These three cases were filed against the trim ROM of the plan. They were
 found by reading, and nothing was simulated. Each one holds for the plan as
 written, which has no address timing and no keeper and stores a correlation.
 Each fix is a rule now written into "Trim ROM", section "Rules the design
-must keep". The ROM is drawn with its address latches and keepers, and the
-benches of R2.1 and R2.2 wait on the pending list.
+must keep". The ROM is drawn with its address latches and keepers, and its
+read and leak benches cover R2.1 and R2.2.
 
 .. list-table::
    :header-rows: 1
@@ -282,9 +282,13 @@ benches of R2.1 and R2.2 wait on the pending list.
        datasheet states their setup and hold times to the rising edge.
      - The pattern bench changes the address just after each rising edge
        and must still read all 16 words without a wrong bit.
-     - The address latches are drawn in trim_rom, transparent while the
-       clock is low ("Trim ROM", section "Cells"). The pattern bench is not
-       built yet and stays on the pending list.
+     - Covered. The address latches of trim_rom are transparent while the
+       clock is low. The read bench moves every address bit 2 ns after a
+       rising edge, the stated hold time, and reads all 16 words without a
+       wrong bit at every corner. The fault address_latch_open, whose
+       latches pass the address while the clock is high, reads 28 wrong
+       bits at tt (``signoff run signoff/trim_rom.toml``, 20 December
+       2026).
    * - R2.2
      - The read clock stops high. Precharge is off, so a selected cell
        without a via leaves its bit line floating, and the leakage of the
@@ -296,10 +300,12 @@ benches of R2.1 and R2.2 wait on the pending list.
        input of each sense inverter, gated by that inverter's output.
      - The leak bench prints leak.idd_na with the clock stopped low and with
        it stopped high, each after the bit lines settle.
-     - The keepers are drawn in trim_rom. At sf one bitcell is 18.7 times
-       stronger than a keeper at the trip point ("Trim ROM", section
-       "Keeper against one bitcell"). The leak bench is not built yet and
-       stays on the pending list.
+     - Covered. At sf one bitcell is 18.7 times stronger than a keeper at
+       the trip point ("Trim ROM", section "Keeper against one bitcell").
+       The leak bench prints leak.idd_na of 0.0001 to 1.61 nA with the
+       clock stopped low and 0.0006 to 1.76 nA with it stopped high, over
+       the corners, and no output loses its 1 (row hold_high at ff, DR18).
+       Without the keepers the fault no_keeper loses all four outputs.
    * - R2.3
      - A stored correlation of slope and offset cannot turn a die's one-point
        offset into its slope. That takes the regression gradient
@@ -404,8 +410,7 @@ Third round: trim study and trim ROM
 ------------------------------------
 
 These findings come from "Design review of the architecture", section
-"Third round: trim study and trim ROM". DR18 belongs to the ROM's leak bench
-and waits with it.
+"Third round: trim study and trim ROM".
 
 .. list-table::
    :header-rows: 1
@@ -485,3 +490,20 @@ and waits with it.
        −40 C. "Monte Carlo temperature study and trim" gives the breakdown
        (0.328 K from the sheet and 0.373 K from the capacitor area term) and
        the estimates for 0.1 K.
+   * - DR18
+     - high
+     - The leak bench's check that a clock stopped high keeps its 1 could
+       only print a leak figure, which no binding row reads, so a ROM
+       without its keeper would pass CI. A cell leaks 0.05 pA at tt and
+       22 pA at ff and 85 C, so a floating 50 fF line falls 1 V in about
+       250 ms at tt but 0.5 ms at ff.
+     - The leak bench prints leak.hold_errors, held at zero by a row of the
+       project's own at a corner where the line visibly falls within the
+       run.
+     - A planted patch that removes the keepers must fail that row.
+     - Covered. The row hold_high in ``signoff/trim_rom.toml`` holds
+       leak.hold_errors at zero at ff, after 4 ms with the clock stopped
+       high following a read of address 7, which holds 1111. The fault
+       no_keeper removes the four keepers from the layout and the schematic
+       and is caught by that row with all 4 outputs lost
+       (``signoff run signoff/trim_rom.toml``, 20 December 2026).

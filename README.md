@@ -39,8 +39,10 @@ drawn at a time. `scripts/write_trim_words.py` writes the trim words into the
 ROM's contents file `cavlet/rom/contents.txt` from the coefficients that
 `benches/trim.py --store` keeps. The trim ROM trim_rom, a via-programmed 16 × 4
 array with its precharge, column mux, sense inverters, latches and decoder, is
-drawn from that file and signed off by `signoff/trim_rom.toml`. Its read and
-leak benches are not built yet. The design notes are in `doc/`.
+drawn from that file and signed off by `signoff/trim_rom.toml`, where the read
+bench reads all 16 words on the extracted netlist and the leak bench measures
+the standby current with the clock stopped low and high. The design notes are
+in `doc/`.
 
 ## Tools
 

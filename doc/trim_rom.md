@@ -1,6 +1,6 @@
 # Trim ROM
 
-The trim ROM holds the one-point trim coefficients of the sensor in 16 words of 4 bits. This note describes the design planned in "cavlet architecture", section "Trim ROM", as it is drawn in the cell trim_rom. signoff/trim_rom.toml signs it off in DRC, LVS and extraction. Its read and leak benches are not built yet, so the rows that they measure wait on the pending list, and the figures below come from a sizing bench that reads one word.
+The trim ROM holds the one-point trim coefficients of the sensor in 16 words of 4 bits. This note describes the design planned in "cavlet architecture", section "Trim ROM", as it is drawn in the cell trim_rom. signoff/trim_rom.toml signs it off in DRC, LVS and extraction, reads all 16 words with the read bench and measures the standby current with the leak bench, both on the extracted netlist.
 
 ## Array
 
@@ -95,37 +95,109 @@ The extraction (`signoff extract signoff/trim_rom.toml trim_rom`, 20 December 20
 
 ### Discharge at ss
 
-The sizing bench benches/sizing.sp reads address 11 twice at 1 MHz. That address holds 0000, so every output reads a 0, and its word line holds seven of the eight vias of its row. The bench measures from the second rising clock edge to word line 5, to the sense node of Q[0] and to Q[0], each through VDD/2. The figures are from `signoff sim signoff/trim_rom.toml sizing` (signoff 1.6c, 20 December 2026).
+The sizing bench benches/sizing.sp reads address 11 twice at 1 MHz. That address holds 0000, so every output reads a 0, and its word line holds seven of the eight vias of its row. The bench measures from the second rising clock edge to word line 5, to the sense node of Q[0] and to Q[0], each through VDD/2, and the fall of bit line 1, which carries D0 of address 11, from 90 % to 50 % of VDD. The figures are from `signoff sim signoff/trim_rom.toml sizing` (signoff 1.6c, 20 December 2026).
 
-| corner | clock to word line (ns) | clock to sense node (ns) | clock to Q[0] (ns) |
-|---|---|---|---|
-| tt | 2.72 | 3.94 | 5.02 |
-| ss | 3.85 | 5.70 | 7.25 |
-| ff | 2.46 | 3.53 | 4.46 |
-| sf | 2.56 | 3.80 | 4.86 |
-| fs | 2.67 | 3.77 | 4.82 |
+| corner | clock to word line (ns) | clock to sense node (ns) | clock to Q[0] (ns) | bit line 90 % to 50 % (ns) |
+|---|---|---|---|---|
+| tt | 2.72 | 3.94 | 5.02 | 0.66 |
+| ss | 3.85 | 5.70 | 7.25 | 0.93 |
+| ff | 2.46 | 3.53 | 4.46 | 0.61 |
+| sf | 2.56 | 3.80 | 4.86 | 0.62 |
+| fs | 2.67 | 3.77 | 4.82 | 0.62 |
 
-By hand at ss, the cell's 108 µA takes the bit line and the sense node, 61 fF together in the extraction, from 3.0 V to 1.5 V in 0.85 ns. Added to the word line's 3.85 ns, that gives 4.7 ns against the 5.70 ns simulated, where the cell conducts less while its word line is still rising. Either way the read ends within 8 ns of the rising edge, far inside the 500 ns high phase.
+By hand at ss, one cell sinks 108 µA at the trip point, and the bit line and the sense node behind the mux have 62 fF together in the extraction. Through the 1.2 V from 90 % to 50 % of VDD, C·ΔV/I gives 0.69 ns against the 0.93 ns of the waveform, where the cell's word line is still rising as the fall begins. The read ends within 8 ns of the rising edge, far inside the 500 ns high phase.
 
-### Read energy and standby leakage, first estimate
+### Energy of one word, first estimate
 
-The same bench integrates the supply current over one whole cycle of the second read, and averages it over the last microsecond of a run in which the clock has stayed low for 3 µs.
+The same bench integrates the supply current over one whole cycle of the second read of address 11, which discharges seven bit lines, the most that any word does. This first estimate came before the read bench, which measures the row over all 16 words in "Read energy" below.
 
-| corner | energy per read (pJ) | supply current with the clock stopped low (nA) |
-|---|---|---|
-| tt | 14.3 | 0.046 |
-| ss | 11.4 | 0.11 |
-| ff | 17.9 | 2.0 |
-| sf | 11.5 | 0.025 |
-| fs | 11.4 | 0.025 |
-
-The standby current is well inside the 10 nA of the stretch row standby_leakage at every corner. The read energy is about three times the 5 pJ of the stretch row read_energy. By hand, the nets that switch in every read of this word carry about 0.97 pF of wiring capacitance in the extraction (CK 140 fF, CKB 94 fF, the word line 70 fF, seven bit lines 214 fF, and the sense, sense output and Q nets 453 fF), which at 3.3 V is 10.6 pJ before the gates and junctions. Most of it is coupling between the long, closely packed tracks of the channel, because the cells stand in two rows about 210 µm long. Q also pulses high at each rising edge before a 0 is read, since the output latch follows the sense inverter while the clock is high, so its capacitance is charged once more in every such read. A floorplan that puts the read path beside the array and spaces its tracks is the lever for the stretch row. The read bench will measure the row itself.
+| corner | energy of the read (pJ) |
+|---|---|
+| tt | 14.3 |
+| ss | 11.4 |
+| ff | 17.9 |
+| sf | 11.5 |
+| fs | 11.4 |
 
 ### Read timing
 
 Q[3:0] is valid from the falling edge of the clock until the next rising edge. While the clock is high, the output latches follow the sense inverters, so a Q that holds a 0 rises to 1 for a few nanoseconds after the rising edge and falls again once its bit line has discharged. A reader should take Q while the clock is low.
 
-At the falling edge CKB rises one inverter delay before CK falls. In that window the address latches start to open while the word line is still enabled and the output latches are still open. A new address then has to pass a latch, two inverters, the decoder or the mux and the sense inverter before it can change a Q, so the output latch closes first, but only by a few gate delays. The read bench of the next issue should also move the address just before a falling edge.
+At the falling edge CKB rises one inverter delay before CK falls. In that window the address latches start to open while the word line is still enabled and the output latches are still open. A new address then has to pass a latch, two inverters, the decoder or the mux and the sense inverter before it can change a Q, so the output latch closes first, but only by a few gate delays. The read bench moves the address only just after rising edges, so no bench exercises a change just before a falling edge yet.
+
+## Read and leak benches
+
+### Read
+
+The read bench benches/read.sp reads all 16 words in address order with a 1 MHz clock. Each address bit toggles 2 ns after a rising edge, which is the hold time that the datasheet states, so address k + 1 arrives while word k is being read, and an address latch that passes it would select a second word line or the other column. Its post script benches/read_check.py takes Q[3:0] 10 ns before each following rising edge, compares them with the contents file and prints read.errors. The deck integrates the supply current from the first rising edge to the seventeenth and prints read.energy_pj, the energy per word.
+
+| corner | read.errors (bits) | read.energy_pj |
+|---|---|---|
+| tt | 0 | 11.38 |
+| ss | 0 | 9.17 |
+| ff | 0 | 14.19 |
+| sf | 0 | 9.21 |
+| fs | 0 | 9.19 |
+
+The figures come from `signoff run signoff/trim_rom.toml` (signoff 1.6c, 20 December 2026). The row read_pattern holds the read at tt and the stretch row read_all_corners at every corner. Both are met.
+
+### Leak
+
+The leak bench benches/leak.sp reads address 7, which holds 1111, and lets the clock stay low for 1 ms. It then reads the same address and lets the clock stay high for 4 ms. The deck runs in 2000 steps of 2.5 µs outside the edges. Its post script benches/leak_check.py averages the supply current over the last two fifths of each stopped phase, one fifth at a time, and refuses a run whose two averages differ by more than a tenth of the later one plus 0.05 nA, so a run that has not settled is an error and never a figure. It prints leak.idd_na for both phases, and leak.hold_errors, the outputs that no longer hold their 1 at the end.
+
+| corner | clock stopped low (nA) | clock stopped high (nA) | hold errors |
+|---|---|---|---|
+| tt | 0.0065 | 0.0066 | 0 |
+| ss | 0.055 | 0.058 | 0 |
+| ff | 1.61 | 1.76 | 0 |
+| sf | 0.0009 | 0.0006 | 0 |
+| fs | 0.0005 | 0.0001 | 0 |
+
+The figures come from the same run. The stretch row standby_leakage judges both currents and is met at every corner. A bit line that nothing holds falls within the run only where the cells leak most, so the row hold_high of our own holds the hold errors at zero at ff (design review DR18).
+
+### Faults
+
+| fault | what the patch does | caught by | figure |
+|---|---|---|---|
+| flipped_via_lvs | moves one via in the layout generator only | LVS | bit-line nets unmatched |
+| flipped_via_read | moves one via in both the layout and the array's netlist, leaving the contents file | read_pattern | 2 bits |
+| address_latch_open | clocks the address latches the wrong way round, so they pass while the clock is high (second review R2.1) | read_pattern | 28 bits |
+| no_keeper | leaves out the four keepers, in the layout and the schematic | hold_high | 4 outputs |
+
+Without its keepers the ROM also draws 0.28 mA with the clock stopped high at ff, as each sense inverter sits at mid-rail. That figure came from `signoff sim signoff/trim_rom.toml leak --corner ff` on a copy of the tree with the patch applied.
+
+### Read energy
+
+The read energy misses the stretch row read_energy by a factor of about two to three. By hand at tt, each read charges the following wiring from VDD once, with the net capacitances from the extraction (`signoff extract signoff/trim_rom.toml trim_rom`, 20 December 2026).
+
+| part | per read | capacitance | energy at 3.3 V (pJ) |
+|---|---|---|---|
+| clock | CK and CKB | 234 fF | 2.55 |
+| address | 26 toggles of AQ or AB over 16 reads, about 73 fF each | 118 fF | 1.28 |
+| bit lines | 3.5 lines with a via on the read row, about 31 fF each | 108 fF | 1.18 |
+| sense nodes | 1.75 zeros per word, each a sense node of 36 fF and a sense output of 38 fF | 129 fF | 1.40 |
+| outputs | each Q that held a 0 pulses high at the rising edge, 1.75 per word at 39 fF | 69 fF | 0.75 |
+| word line | one rise, 57 fF on average | 57 fF | 0.62 |
+| decoder | the selected line's NAND output | 8 fF | 0.09 |
+| wiring in all | | 723 fF | 7.87 |
+
+The gates and junctions on these nets add about 80 fF more, mostly on the clock and address nets, which makes about 8.8 pJ against the 11.38 pJ of the read bench. We have not broken down the remaining 2.6 pJ. Three quarters of the energy is wiring, because the cells stand in two rows 210 µm long and their nets run side by side in one channel of tracks at the minimum space. The review of the plan estimated 2 to 3 pJ, most of it in the bit lines. That asks for a floorplan in which the precharge, mux, sense inverters and output latches stand beside the array and the clock runs a short way, and the row stays on the pending list until then.
+
+### Leakage
+
+By hand at ff, with the clock stopped low at address 7, the current is the off current of each device that has the full supply across it. The leak bench prints the off current of the three sizes concerned at ff: 22.4 pA for a 0.3 µm nmos, 34.2 pA for a 0.6 µm pmos and 65.9 pA for the 2 µm sense pmos. The off current grows far less than the width, so we take the 0.3 µm figure for the 0.6 µm nmos of the clock buffer and the NAND stacks as well.
+
+| devices that leak | count | current (pA) |
+|---|---|---|
+| bitcells with a via, on precharged bit lines | 28 nmos | 627 |
+| latch inverters, one nmos and one pmos in each of eight latches | 8 + 8 | 453 |
+| word-line driver pmos | 8 | 274 |
+| sense pmos | 4 | 264 |
+| clock buffer, first nmos and second pmos | 1 + 1 | 88 |
+| the NAND stack of word line 3, whose upper devices are on | 1 nmos | 22 |
+| in all | | 1728 |
+
+That is 1.73 nA against 1.61 nA simulated. The stacks of the other seven NANDs leak far less than one device, as their internal nodes float up and take the drain voltage off the device at the bottom.
 
 ## Contents
 
@@ -183,7 +255,18 @@ The decoder in cavlet/trim_words.py refuses a missing file, a blank line, a line
 | VDD | supply | Metal3, left edge |
 | VSS | supply | Metal1, the tap ring, labelled on its left side |
 
-The setup and hold times of the address latches to the rising clock edge, which the first rule below asks for, belong in this section as well. They wait on the read bench.
+### Address timing
+
+A[3:0] must arrive the setup time before the rising edge of CLK and stay the hold time after it. Q[3:0] is valid from the falling edge until the next rising edge, and may pulse while CLK is high, as section "Read timing" explains.
+
+| parameter | stated | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| setup of A[3:0] to the rising edge (ns) | 3 | 1.05 | 1.65 | 0.84 | 0.85 | 1.22 |
+| hold of A[3:0] after the rising edge (ns) | 2 | 0.38 | 0.50 | 0.33 | 0.38 | 0.40 |
+
+The bench benches/address_timing.py measured the corners with `signoff sim signoff/trim_rom.toml address_timing` (signoff 1.6c, 20 December 2026). It reads one word while the address changes to another near the edge, and halves the window between a time that fails and one that passes ten times, which leaves 10 ps. Addresses 3 and 12 differ in all four bits, and it runs the search with each as the word read, for both setup and hold, and takes the larger figure. The stated times round the slowest corner up to a whole nanosecond and add at least one more, for input edges slower than the bench's 1 ns and for mismatch, which the bench does not draw. The read bench moves the address the stated hold time after each rising edge.
+
+As a second simulation, the read bench in a copy of the tree with its hold set to 0.2 ns, below the 0.38 ns found at tt, read 3 wrong bits at tt, at addresses 3 and 7, and with 0.6 ns it read none.
 
 ## Rules the design must keep
 
