@@ -6,9 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cavlet.command_bench import BenchError  # noqa: E402
+from cavlet.command_bench import BenchError, post_settings, read_table  # noqa: E402
 from cavlet.rom import contents  # noqa: E402
-from cavlet.spice import SpiceError, wrdata_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = "leak.data"
@@ -20,16 +19,6 @@ HEADING = ["time", "v(clk)", "i(vdd)", "v(a3)", "v(a2)", "v(a1)", "v(a0)", "v(q3
 WINDOW = 0.2
 RELATIVE = 0.1
 FLOOR_NA = 0.05
-
-
-def read_table(path):
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file, so the deck wrote no currents")
-    try:
-        rows = wrdata_table(path.read_text(errors="replace"), HEADING, str(path))
-    except SpiceError as error:
-        raise BenchError(str(error)) from None
-    return rows
 
 
 def rising_edges(rows, threshold):
@@ -80,14 +69,9 @@ def figures(rows, values, threshold):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"leak_check.py: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
-        return 1
-    try:
+        folder, supply = post_settings(os.environ)
         values = contents.read(ROOT / "cavlet" / "rom" / "contents.txt")
-        low, high, errors = figures(read_table(folder / DATA), values, supply / 2)
+        low, high, errors = figures(read_table(folder / DATA, HEADING, "currents"), values, supply / 2)
     except (BenchError, contents.ContentsError) as error:
         print(f"leak_check.py: {error}", file=sys.stderr)
         return 1

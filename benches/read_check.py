@@ -6,9 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cavlet.command_bench import BenchError  # noqa: E402
+from cavlet.command_bench import BenchError, post_settings, read_table  # noqa: E402
 from cavlet.rom import contents  # noqa: E402
-from cavlet.spice import SpiceError, wrdata_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = "read.data"
@@ -16,18 +15,6 @@ HEADING = ["time", "v(clk)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"]
 
 # Outputs are taken this long before the next rising edge, while the output latches hold
 BEFORE_EDGE = 10e-9
-
-
-def read_table(path):
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file, so the deck wrote no outputs")
-    try:
-        rows = wrdata_table(path.read_text(errors="replace"), HEADING, str(path))
-    except SpiceError as error:
-        raise BenchError(str(error)) from None
-    if not rows:
-        raise BenchError(f"{path}: the table holds no rows")
-    return rows
 
 
 def rising_edges(rows, threshold):
@@ -72,14 +59,9 @@ def count_errors(misses, values):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"read_check.py: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
-        return 1
-    try:
+        folder, supply = post_settings(os.environ)
         values = contents.read(ROOT / "cavlet" / "rom" / "contents.txt")
-        misses = wrong_bits(read_table(folder / DATA), values, supply / 2)
+        misses = wrong_bits(read_table(folder / DATA, HEADING, "outputs"), values, supply / 2)
     except (BenchError, contents.ContentsError) as error:
         print(f"read_check.py: {error}", file=sys.stderr)
         return 1

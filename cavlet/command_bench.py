@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from cavlet.spice import SpiceError, wrdata_table
+
 VARIABLES = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"]
 
 ERROR = re.compile(r"error|fatal|abort|unable to|can't|cannot|couldn't|could not|not found|undefined|"
@@ -44,6 +46,31 @@ def settings(environment):
     if not init.is_file():
         raise BenchError(f"{init}: no such file, so ngspice can't load the kit's device models")
     return folder, header, netlist, vdd, temperature, init
+
+
+def post_settings(environment):
+    """The run folder and supply that signoff gives the post script of a deck."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD") if not environment.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
+    return Path(environment["SIGNOFF_DIR"]), vdd
+
+
+def read_table(path, heading, what):
+    """The rows of a table that a deck wrote with wrdata, what naming its contents in the messages."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file, so the deck wrote no {what}")
+    try:
+        rows = wrdata_table(path.read_text(errors="replace"), heading, str(path))
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+    if not rows:
+        raise BenchError(f"{path}: the table holds no rows")
+    return rows
 
 
 def check_temperature(header, temperature):

@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-from pathlib import Path
 
 from cavlet.rom import contents
 from cavlet.rom.contents import ADDRESSES, ContentsError
@@ -129,14 +128,7 @@ def decode_text(text, source):
 
 
 def decode(path):
-    path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise ContentsError(f"{path}: no such file, so there are no trim words") from None
-    except OSError as error:
-        raise ContentsError(f"{path}: not readable ({error.strerror})") from None
-    return decode_text(text, str(path))
+    return decode_text(contents.text_of(path), str(path))
 
 
 def quantisation_error_k(coefficients, sigma_offset_deg, curvature, lsbs=LSBS):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cavlet.command_bench import BenchError
+from cavlet.command_bench import BenchError, read_table
 from cavlet.rom import contents
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -80,7 +80,7 @@ def test_a_table_with_too_few_edges_fails():
 
 def test_a_missing_read_table_fails(tmp_path):
     with pytest.raises(BenchError, match="no such file"):
-        read_check.read_table(tmp_path / "read.data")
+        read_table(tmp_path / "read.data", read_check.HEADING, "outputs")
 
 
 def test_a_garbled_read_table_fails(tmp_path):
@@ -88,13 +88,13 @@ def test_a_garbled_read_table_fails(tmp_path):
     text[40] = text[40].replace("e", "x", 1)
     (tmp_path / "read.data").write_text("\n".join(text))
     with pytest.raises(BenchError, match="line 41: expected 6 numbers"):
-        read_check.read_table(tmp_path / "read.data")
+        read_table(tmp_path / "read.data", read_check.HEADING, "outputs")
 
 
 def test_a_read_table_without_its_heading_fails(tmp_path):
     (tmp_path / "read.data").write_text(table(read_rows(VALUES), ["time", "v(clk)"]))
     with pytest.raises(BenchError, match="no heading"):
-        read_check.read_table(tmp_path / "read.data")
+        read_table(tmp_path / "read.data", read_check.HEADING, "outputs")
 
 
 def run_post(script, folder):

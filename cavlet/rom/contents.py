@@ -54,16 +54,20 @@ def parse(text, source):
     return values, numbers
 
 
-def read(path=PATH):
-    """The sixteen values of a contents file."""
+def text_of(path):
+    """The text of a contents file, which must exist and be readable."""
     path = Path(path)
     try:
-        text = path.read_text(errors="replace")
+        return path.read_text(errors="replace")
     except FileNotFoundError:
         raise ContentsError(f"{path}: no such file, so the ROM has no contents") from None
     except OSError as error:
         raise ContentsError(f"{path}: not readable ({error.strerror})") from None
-    return parse(text, str(path))[0]
+
+
+def read(path=PATH):
+    """The sixteen values of a contents file."""
+    return parse(text_of(path), str(path))[0]
 
 
 def row_of(address):
