@@ -153,7 +153,12 @@ First review
        Under ``taskset -c 0,1`` the same .ci/run on a clean clone of 88dfe74,
        which differs from d6e7521 only in the notes, took 2469 s, of which
        the wien_bridge run's checks took 2328 s (spec 1257 s, faults 980 s)
-       and the trim bench 43 s. The trim_rom and CACE runs of the budget do
+       and the trim bench 43 s. With the trim ROM and its read and leak
+       benches in place, .ci/run on a clean clone of e926772 with an empty
+       HOME took 2524 s under ``taskset -c 0,1`` on 20 December 2026, of
+       which the primitives run's checks took 55 s, the trim_rom run's
+       358 s (DRC 55 s, spec 215 s, faults 85 s) and the wien_bridge run's
+       2084 s (spec 1140 s, faults 852 s). The CACE runs of the budget do
        not exist yet, so the row stays open until the timing covers them.
    * - DR4
      - medium

@@ -123,7 +123,7 @@ The same bench integrates the supply current over one whole cycle of the second 
 
 Q[3:0] is valid from the falling edge of the clock until the next rising edge. While the clock is high, the output latches follow the sense inverters, so a Q that holds a 0 rises to 1 for a few nanoseconds after the rising edge and falls again once its bit line has discharged. A reader should take Q while the clock is low.
 
-At the falling edge CKB rises one inverter delay before CK falls. In that window the address latches start to open while the word line is still enabled and the output latches are still open. A new address then has to pass a latch, two inverters, the decoder or the mux and the sense inverter before it can change a Q, so the output latch closes first, but only by a few gate delays. The read bench moves the address only just after rising edges, so no bench exercises a change just before a falling edge yet.
+At the falling edge CKB rises one inverter delay before CK falls. In that window the address latches start to open while the word line is still enabled and the output latches are still open. A new address then has to pass a latch, two inverters, the decoder or the mux and the sense inverter before it can change a Q, so the output latch closes first, but only by a few gate delays. The read bench moves the address only just after rising edges, so no row holds this case. Copies of the read bench with the address moved 1 ns before, at and 1 ns after the falling edge read all 16 words without a wrong bit at tt, and the first two at ff as well (`signoff sim signoff/trim_rom.toml read` on copies of the tree, 20 December 2026).
 
 ## Read and leak benches
 
