@@ -1,8 +1,9 @@
 """address_timing: setup and hold of trim_rom's address to the rising clock edge, found by moving the change until a read fails.
 
-Each read starts from one word and changes to the other, and the search runs
-for both words first. Addresses 3 and 12 differ in all four bits, so both the
-decoder and the column mux see the change, and their data differ in three bits.
+Each read starts from one word and changes to the other, and each search runs
+once with either word as the one read. Addresses 3 and 12 differ in all four
+bits, so both the decoder and the column mux see the change, and their data
+differ in three bits.
 """
 
 import concurrent.futures

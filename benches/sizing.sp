@@ -1,4 +1,4 @@
-* sizing: first estimates for trim_rom from two reads of address 11, and its supply current once the clock stops low
+* sizing: first estimates for trim_rom from two reads of address 11
 
 * Address 11 holds 0000 in the committed contents, so every output reads a 0 and
 * its row, which holds seven of the eight vias of row 5, discharges seven bit lines.
@@ -9,26 +9,22 @@ va2 a2 0 0
 va1 a1 0 {vdd}
 va0 a0 0 {vdd}
 
-* Two cycles of a 1 MHz clock, each low for its first half, and then the clock stays low
+* Two cycles of a 1 MHz clock, each low for its first half
 .param period = 1u
 .param edge = 1n
 vclk clk 0 pwl(0 0 {period / 2} 0 {period / 2 + edge} {vdd} {period} {vdd} {period + edge} 0
 + {1.5 * period} 0 {1.5 * period + edge} {vdd} {2 * period} {vdd} {2 * period + edge} 0)
 
-* Windows: the second read starts from the bit lines as the precharge leaves them,
-* and the last microsecond lies 3 us after the last edge
-.param stop = {6 * period}
+* Windows: the second read starts from the bit lines as the precharge leaves them
+.param stop = {3 * period}
 .csparam cycle_start = {period}
 .csparam second_edge = {1.5 * period}
 .csparam cycle_end = {2 * period}
-.csparam quiet = {stop - period}
-.csparam stop = {stop}
 .csparam half_vdd = {vdd / 2}
 .csparam upper = {0.9 * vdd}
 .csparam supply = {vdd}
 
-* Gear integration, as the trapezoidal rule leaves the supply current ringing at
-* hundreds of nA long after the edges, far above the leakage
+* Gear integration, as the trapezoidal rule leaves the supply current ringing after the edges
 .option method = gear
 .tran 1n {stop}
 
@@ -47,11 +43,6 @@ let discharge_ns = 1e9 * discharge_ns
 let fall_ns = 1e9 * fall_ns
 let output_ns = 1e9 * output_ns
 let energy_pj = -1e12 * charge * $&supply
-
-* Clock stopped low. The operating point alone cannot stand in for this, as it
-* may leave a latch at mid-rail.
-meas tran standby avg i(vdd) from=$&quiet to=$&stop
-let standby_na = -1e9 * standby
-print word_line_ns discharge_ns fall_ns output_ns energy_pj standby_na
+print word_line_ns discharge_ns fall_ns output_ns energy_pj
 .endc
 .end

@@ -66,14 +66,13 @@ class Device:
 
 @dataclasses.dataclass
 class Row:
-    """A drawn row: the cell, its pins as {net: [(metal, box)]}, its size and the devices' origins."""
+    """A drawn row: the cell, its pins as {net: [(metal, box)]} and its size."""
 
     cell: object
     pins: dict
     width: float
     height: float
     bottom: float
-    places: dict
 
 
 def drain_column(length):
@@ -232,4 +231,4 @@ def build(layout, name, devices, pins, pin_metal="Metal2"):
 
     box(cell, "ThickGateOx", -TGO_MARGIN, RAIL[0] - TGO_MARGIN, width + TGO_MARGIN, tallest + primitives.GATE_BAR[1]
         + TGO_MARGIN)
-    return Row(cell, pin_boxes, width, height, RAIL[0] - TGO_MARGIN, places)
+    return Row(cell, pin_boxes, width, height, RAIL[0] - TGO_MARGIN)

@@ -26,14 +26,13 @@ PAD = (0.26, 0.6)
 
 @dataclasses.dataclass
 class Array:
-    """The array cell with its pins, as {net: [(metal, box)]} in its own um, and its via places."""
+    """The array cell with its pins, as {net: [(metal, box)]} in its own um, and its extent."""
 
     cell: object
     pins: dict
     left: float
     width: float
     height: float
-    vias: list
 
 
 def row_origin(row, pitch):
@@ -64,8 +63,7 @@ def build(layout, values, width=0.3, length=0.45, pin_metal="Metal2"):
     bitcell = bitcell_cell.build(layout, width, length)
     cell = layout.create_cell("rom_array")
     pitch = bitcell_cell.height(width)
-    places = contents.vias(values)
-    via_set = set(places)
+    via_set = set(contents.vias(values))
     top_rail = ROWS * pitch
     span = COLUMNS * bitcell_cell.WIDTH
     stub_left = -COLUMN_PITCH * (ROWS + 0.5)
@@ -113,4 +111,4 @@ def build(layout, values, width=0.3, length=0.45, pin_metal="Metal2"):
 
     left = stub_left - 0.5
     box(cell, "ThickGateOx", left, -bitcell_cell.RAIL_TO_ACTIV, span + 0.6, top_rail + bitcell_cell.RAIL_TO_ACTIV)
-    return Array(cell, pins, left, strap[2] + 0.3 - left, top, places)
+    return Array(cell, pins, left, strap[2] + 0.3 - left, top)
