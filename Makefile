@@ -8,15 +8,20 @@ export PYTHONPATH := $(CURDIR)
 CELLS := rppd_array cmim_array wien_core driver_pair wien_bridge trim_rom
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-GENERATORS := scripts/build_layout.py $(wildcard cavlet/*.py cavlet/rom/*.py) cavlet/rom/contents.txt
+GENERATORS := scripts/build_layout.py $(filter-out cavlet/veriloga.py,$(wildcard cavlet/*.py cavlet/rom/*.py)) cavlet/rom/contents.txt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODEL := build/veriloga/wien_bridge
 
-.PHONY: all build test check-rings check-arrays pending plot trim-breakdown
+.PHONY: all build layouts test check-rings check-arrays pending plot trim-breakdown
 
 all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
 
-build: $(LAYOUTS) $(NETLISTS)
+build: layouts $(MODEL).osdi
+
+# Layouts and netlists only. The faults that break a layout build this, because
+# signoff extract refuses a cell that fails LVS, and the model needs it.
+layouts: $(LAYOUTS) $(NETLISTS)
 
 $(VENV)/installed: pyproject.toml
 	python3.11 -m venv $(VENV)
@@ -39,6 +44,19 @@ build/netlist/trim_rom.spice: build/netlist/rom_array.spice $(wildcard xschem/ro
 
 build/netlist/rom_array.spice: cavlet/rom/contents.txt cavlet/rom/contents.py scripts/write_rom_array.py $(VENV)/installed
 	$(PYTHON) scripts/write_rom_array.py cavlet/rom/contents.txt $@
+
+# The Verilog-A model, from the extracted core and the committed lag table. OpenVAF's
+# default optimisation took 69 s for this file and ran the va deck no faster, so we
+# compile without it. Its default target is the host's own CPU, so we name a generic one.
+build/extracted/wien_core.spice: build/gds/wien_core.gds build/netlist/wien_core.spice
+	$(SIGNOFF) extract signoff/wien_bridge.toml wien_core
+
+$(MODEL).va: build/extracted/wien_core.spice benches/drive_lag.toml cavlet/veriloga.py cavlet/bridge_model.py \
+		cavlet/sensor_phase.py cavlet/spice.py $(VENV)/installed
+	$(PYTHON) -m cavlet.veriloga build/extracted/wien_core.spice benches/drive_lag.toml $@
+
+$(MODEL).osdi: $(MODEL).va
+	openvaf --opt_lvl 0 --target_cpu generic $< --output $@
 
 # The phase plot of doc/bridge_model.md, from a fresh sweep at every corner
 plot: build $(VENV)/installed

@@ -97,11 +97,12 @@ def check_ports(netlist, cell, ports):
         raise BenchError(f"{netlist}: {cell} has ports {' '.join(listed)}, expected {' '.join(ports)}")
 
 
-def run_ngspice(deck, init, outputs, ignore=None):
+def run_ngspice(deck, init, outputs, ignore=None, init_lines=()):
     """Run a deck in its own folder and return the text of each file that it must write.
 
     ignore is a pattern of log lines that look like errors but are not, such as the
-    singular-matrix warning of a transient's first operating point.
+    singular-matrix warning of a transient's first operating point. init_lines go into
+    the run's .spiceinit after the kit's, such as the osdi line of our own model.
     """
     folder = deck.parent
     log = deck.with_suffix(".log")
@@ -113,6 +114,8 @@ def run_ngspice(deck, init, outputs, ignore=None):
     shutil.copyfile(init, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as file:
         file.write("set num_threads=1\n")
+        for line in init_lines:
+            file.write(f"{line}\n")
 
     # The kit's .spiceinit finds its OSDI models through $PDK, which a shell set up
     # for another kit points elsewhere, so we set it here.
@@ -206,3 +209,34 @@ def signoff_version():
     if done.returncode != 0 or not version:
         raise BenchError(f"signoff --version failed: {done.stderr.strip()[:200]}")
     return version
+
+
+def signoff_osdi(environment, name):
+    """The osdi line of signoff's .spiceinit that loads the compiled model of that file name.
+
+    signoff writes the models of [spice] osdi into its own .spiceinit, but a command bench
+    runs with the kit's copy in its folder, which ngspice takes first, so the bench must
+    add the line to that copy itself.
+    """
+    folder = environment.get("SPICE_USERINIT_DIR")
+    if not folder:
+        raise BenchError("SPICE_USERINIT_DIR not set, so signoff's .spiceinit can't be read")
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    loads = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split(None, 1)
+        if not words or words[0] != "osdi":
+            continue
+        if len(words) < 2 or not words[1].strip().strip("'\""):
+            raise BenchError(f"{path}: an osdi line names no file")
+        compiled = Path(words[1].strip().strip("'\""))
+        if compiled.name == name:
+            loads.append((line.strip(), compiled))
+    if len(loads) != 1:
+        raise BenchError(f"{path}: {len(loads)} osdi lines load {name}, expected one ([spice] osdi)")
+    line, compiled = loads[0]
+    if not compiled.is_file():
+        raise BenchError(f"{compiled}: no such file, so the model is not compiled")
+    return line

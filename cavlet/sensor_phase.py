@@ -159,3 +159,31 @@ def read_lag_table(path):
         return LagTable(*columns)
     except PhaseError as error:
         raise PhaseError(f"{path}: {error}") from None
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_supply_lags(path):
+    """Lag tables at the stored run's supply and at each supply of its [supply] table, by VDD."""
+    lags = read_lag_table(path)
+    stored = tomllib.loads(Path(path).read_text(errors="replace"))
+    vdd = stored.get("vdd_v")
+    supply = stored.get("supply")
+    if not is_number(vdd) or not isinstance(supply, dict):
+        raise PhaseError(f"{path}: the table needs vdd_v and a [supply] table of lags at other supplies")
+    supplies, rows = supply.get("vdd_v"), supply.get("lags_mdeg")
+    if not isinstance(supplies, list) or not isinstance(rows, list) or len(supplies) != len(rows):
+        raise PhaseError(f"{path}: [supply] needs vdd_v and lags_mdeg, one row of lags for each supply")
+    tables = {float(vdd): lags}
+    for other, row in zip(supplies, rows):
+        if not is_number(other) or not isinstance(row, list) or not all(map(is_number, row)):
+            raise PhaseError(f"{path}: [supply] holds a supply or a row of lags that is not numbers")
+        if float(other) in tables:
+            raise PhaseError(f"{path}: the lags at {other:g} V are given twice")
+        try:
+            tables[float(other)] = LagTable(lags.temperatures, tuple(row))
+        except PhaseError as error:
+            raise PhaseError(f"{path}: at {other:g} V: {error}") from None
+    return tables

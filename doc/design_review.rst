@@ -16,7 +16,7 @@ wien_core and prints its phase against the bridge model, the bridge model
 itself, the sweep bench with its fit, the driver_pair cell (the two
 four-stage inverter chains) with its zout output impedance bench, the whole
 block wien_bridge with its supply ring and its power, delay and drive
-benches, the summed bench that holds the bridge phase less the drive lag
+benches, the va bench that holds the bridge phase less the drive lag
 against one long transient of the block, the guard-ring check run by ``make
 check-rings``, the array check run by ``make check-arrays``, the planted
 faults no_guard_ring, no_dummies, cap_half, driver_narrow,
@@ -25,8 +25,9 @@ configuration, the primitive test cases with their unit benches and the
 primitives signoff configuration, and the Monte Carlo trim bench with the
 trim words in the ROM's contents file, and the trim ROM trim_rom with its
 read and leak benches, its signoff configuration and the planted faults
-flipped_via_lvs, flipped_via_read, address_latch_open and no_keeper. The
-Verilog-A model and the CACE runs are not built yet. The floorplan of the whole block
+flipped_via_lvs, flipped_via_read, address_latch_open and no_keeper, and
+the Verilog-A model of the block with its va and va_ac benches and the planted
+fault va_no_lag. The LEF and the CACE runs are not built yet. The floorplan of the whole block
 is in the design notes "Floorplan of the sensor bridge", the block itself in
 "Sensor bridge block", the model and sweep in "Bridge model and temperature
 sweep", and the trim study in "Monte Carlo temperature study and trim".
@@ -82,18 +83,19 @@ First review
      - The drive bench at tt, ss and ff, va on wien_bridge at −40, 27 and
        85 C, and the summed phase against one long transient of wien_bridge
        at 27 C with at least six settled periods.
-     - Partly covered. The drive bench measures the lag of DP − DN behind
+     - Covered. The drive bench measures the lag of DP − DN behind
        CKP − CKN on the extracted wien_bridge at −40, 27 and 85 C. At tt it
        is 110.5, 120.6 and 130.7 mdeg, at ss 129.5 to 152.9 and at ff 97.6 to
        114.8 (``signoff sim signoff/wien_bridge.toml drive``, 19 December
        2026). The summed row holds the bridge phase of the sweep deck less
        the lag of the drive deck against a transient of six settled periods
-       at −40, 27 and 85 C. At tt they agree within 1.56 mdeg against
-       ±5 mdeg, and ``signoff sim`` of the same bench at ss and ff gave
-       within 1.35 and 1.68 mdeg. The sum is formed by ``sensor_phase_deg`` in
-       ``cavlet/sensor_phase.py``, which the trim study and the Verilog-A
-       model are to use. The Verilog-A model and the va bench are not built,
-       so that part stays open.
+       at −40, 27 and 85 C, now in the va bench. At tt they agree within
+       1.66 mdeg against ±5 mdeg (``signoff sim signoff/wien_bridge.toml va
+       --corner tt``, 20 December 2026). The sum is formed by
+       ``sensor_phase_deg`` in ``cavlet/sensor_phase.py``, which the trim
+       study uses. The Verilog-A model takes the lag table of the drive
+       bench, and the va bench holds it within 2.1 mdeg of the transient of
+       the block at −40, 27 and 85 C against the 20 mdeg of va_phase.
    * - DR3
      - high
      - Magic extracts every driver finger as its own device, and 202 finger
@@ -391,8 +393,10 @@ next four pieces of work before they were filed.
      - A planted patch that pins the drive deck to 27 C must fail the
        summed-phase row.
      - Covered. The drive deck resets and then sets each of its three
-       temperatures. The summed row runs at −40, 27 and 85 C through ``at``
-       and takes its lag table from the drive deck itself. The planted fault
+       temperatures. The summed row ran at −40, 27 and 85 C through ``at``
+       until the va bench took it over, which loops over the three itself,
+       and the row transient_span (DR21) now guards that loop. The sum takes
+       its lag from the drive deck itself. The planted fault
        stuck_drive_temperature pins the deck's loop to 27 C, and the row
        must fail at −40 and 85 C, where the sum then takes a lag about
        10 mdeg off.
@@ -512,3 +516,95 @@ These findings come from "Design review of the architecture", section
        no_keeper removes the four keepers from the layout and the schematic
        and is caught by that row with all 4 outputs lost
        (``signoff run signoff/trim_rom.toml``, 20 December 2026).
+
+Fourth round: hand-over views
+-----------------------------
+
+These findings come from "Design review of the architecture", section
+"Fourth round: hand-over views". DR23 belongs to the CACE datasheet, which is
+not built yet, and DR24 to the next accuracy study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 24 22 22 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - DR19
+     - high
+     - A Verilog-A bridge that lumps each resistor string's inner
+       capacitance at its ends is 79.5 mdeg off the bridge model at tt and
+       27 C, against the 20 mdeg row, and a test of element totals passes it.
+     - The generator draws every rppd unit as its own section, with each
+       wiring capacitor at its junction, from the extracted netlist.
+     - An own row holds the model's bridge network against the sweep deck
+       within 0.5 mdeg at the 14 sweep temperatures, and a test shows that
+       a lumped string fails it.
+     - Covered. ``cavlet/veriloga.py`` writes every element of the
+       extracted wien_core as the bridge model flattens it and joins only
+       what cannot change a port current. The row va_bridge gave 0.2031 to
+       0.2034 mdeg (``signoff sim signoff/wien_bridge.toml va_ac --corner
+       tt``, 20 December 2026), which is the depletion of the rppd body that
+       the bridge model also leaves out. ``tests/test_veriloga.py`` joins
+       each resistor string of the generator's network into one resistor
+       and moves the capacitance of its inner nodes half to each end. That
+       network is 60.8 mdeg off the extracted core at 27 C by nodal
+       analysis, and the test holds it outside the row's limits, while the
+       generator's own network is 0.001 mdeg off. Our lumping keeps the
+       wiring capacitance between the strings, which may be why it stays
+       below the review's 79.5 mdeg.
+   * - DR20
+     - medium
+     - The drive bench measures its lag at DP with the bridge as load, so a
+       lag fitted to that figure with an output resistance added after it
+       lags 5.6 to 6.3 mdeg too far.
+     - The generator solves for the lag's time constant with the model's
+       output resistance and bridge in place.
+     - A hand check of the model's DP phase against the lag table at −40,
+       27 and 85 C.
+     - Covered. The generator takes τ = tan(lag + loading)/(2π · 500 kHz),
+       where the loading is the phase of DP − DN against the open-circuit
+       drive with 9.36 Ω in front of the core, and it stops if the printed
+       time constants miss the table by more than 0.001 mdeg. An AC run by
+       hand gave the model's drive lag, its wien_bridge phase less its
+       wien_core phase, as 110.5289, 120.6013 and 130.6560 mdeg at −40, 27
+       and 85 C, equal to the table ("Sensor bridge block", section
+       Verilog-A model, Hand checks).
+   * - DR21
+     - high
+     - signoff runs a row without ``at`` and a row with ``at`` as separate
+       runs, so a va bench that shares the summed transient would run 12
+       whole-block transients, and CI on two cores would pass 60 minutes.
+     - summed_phase drops ``at``. One bench va holds the model and the
+       block in one deck and loops over −40, 27 and 85 C in one run. An own
+       row on the span of the block's transient phase takes over the guard
+       of DR12, and the model's AC rows sit in a bench of their own.
+     - The span row, stuck_drive_temperature on the summed figure, and the
+       .ci/run time on two cores.
+     - Covered. ``benches/va.py`` runs each temperature's drive and va
+       decks in a folder of its own and prints phase_error_deg,
+       summed_error_mdeg and span_deg. The row transient_span gave
+       0.805 degrees, and the va_ac bench holds the rows va_bridge and
+       va_sweep. CI_FIGURE
+   * - DR22
+     - medium
+     - The command benches copy the kit's .spiceinit into their folder,
+       which ngspice takes ahead of signoff's, so a model loaded through
+       [spice] osdi is never loaded, and a fault that patches the generator
+       changes nothing when ``make build`` only compiles a committed file.
+     - The bench writes the osdi line into the .spiceinit it copies.
+       ``make build`` writes the model from ``signoff extract`` and a
+       committed lag table of a named drive run, compiles it, and a
+       [[rebuilt]] entry holds the committed file equal to it.
+     - va_no_lag caught, and [[rebuilt]] passing.
+     - Covered. ``signoff_osdi`` in ``cavlet/command_bench.py`` reads the
+       line from signoff's .spiceinit and fails when there is none, and the
+       va and va_ac benches add it to their copies. ``make build`` writes
+       the model into build/veriloga and compiles it, and the [[rebuilt]]
+       entry passed. The fault va_no_lag was caught by va_sweep with 104.81
+       to 125.01 mdeg over the 14 temperatures (``signoff run
+       signoff/wien_bridge.toml``, 20 December 2026).

@@ -27,9 +27,12 @@ places the drivers and the core inside a supply ring. The library also holds a m
 the bridge core that reads the extracted netlist and the kit's model files, and
 the ac and sweep benches hold it against ngspice and fit the phase over
 temperature. On the whole block, the power, delay and drive benches measure the
-supply current, the delay of each driver chain and the phase lag of the drive,
-and the summed bench holds the bridge phase less the drive lag against one long
-transient. Each primitive is also signed off on its own in small test cases,
+supply current, the delay of each driver chain and the phase lag of the drive.
+The block is handed over with a Verilog-A model, `views/veriloga/wien_bridge.va`,
+which `make build` writes from the extracted core and the drive lag and compiles
+with OpenVAF. The va bench holds the model against one long transient of the
+extracted block, which also checks the bridge phase less the drive lag, and the
+va_ac bench holds it against the extracted core over temperature. Each primitive is also signed off on its own in small test cases,
 which pytest writes into `tests/cases` and `signoff/primitives.toml` signs off,
 with the extracted R or C of every resistor and capacitor case held against
 the kit's PCell value. The trim bench runs 40 Monte Carlo samples of the bridge
@@ -47,7 +50,7 @@ in `doc/`.
 ## Tools
 
 The project needs these tools on the machine, as the `chip` machines have them:
-KLayout, xschem, Magic, Netgen, ngspice 45, the IHP SG13G2 process kit under
+KLayout, xschem, Magic, Netgen, ngspice 45, OpenVAF (`openvaf`), the IHP SG13G2 process kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs the Debian
 packages that we use by name and checks that the rest are present.
 
@@ -61,10 +64,11 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, the logic rows, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study and the trim words; `cavlet/rom/` holds the ROM's cells, one module each, and its contents file |
+| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, the logic rows, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study, the trim words and the writer of the Verilog-A model; `cavlet/rom/` holds the ROM's cells, one module each, and its contents file |
 | `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister, the sweep plot, the writer of the trim words and the writer of the ROM array's netlist |
 | `xschem/` | schematics and symbols |
 | `benches/` | testbenches and command benches, with the curvature, drive lag and trim coefficients that they store from named runs |
+| `views/` | hand-over views, today the Verilog-A model of wien_bridge, written by `cavlet/veriloga.py` |
 | `signoff/` | configurations, the locked limits files, the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest files, the primitive cases (`cases/`, netlists committed and GDS written by pytest), fixtures and planted faults |

@@ -274,32 +274,134 @@ All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to
 
 ## Summed phase
 
-This check forms the sensor phase in `sensor_phase_deg` of `cavlet/sensor_phase.py`, the one place where the trim study forms it too and where the Verilog-A model is to form it. It takes the bridge phase at a temperature and subtracts the drive lag at that temperature, which it reads from a lag table by straight-line interpolation. It refuses a temperature outside the table rather than extrapolate.
+This check forms the sensor phase in `sensor_phase_deg` of `cavlet/sensor_phase.py`, the one place where the trim study and the Verilog-A model's bench form it too. It takes the bridge phase at a temperature and subtracts the drive lag at that temperature, which it reads from a lag table by straight-line interpolation. It refuses a temperature outside the table rather than extrapolate.
 
-The row summed_phase holds that sum against the whole block. `benches/summed.py` is a command bench on the extracted wien_bridge and wien_core, and signoff runs it at −40, 27 and 85 C at tt. At each temperature it runs three decks in turn.
+The row summed_phase holds that sum against the whole block. The long transient of the block is the costliest run that signoff makes, so one transient serves this row and the Verilog-A model's row va_phase, and the va bench makes both (section Verilog-A model). `benches/va.py` is a command bench on the extracted wien_bridge and wien_core. signoff runs it once at tt, and the bench loops over −40, 27 and 85 C itself.
 
 | deck | what it gives |
 |---|---|
-| `benches/sweep.sp`, with its loop cut to the run's temperature | the bridge phase of wien_core at 500 kHz |
-| `benches/drive.sp`, with its loop cut to the run's temperature | the drive lag at that temperature |
-| `benches/summed.sp` | the phase of the fundamental of I(OUTP) − I(OUTN) against CKP − CKN, over six periods after four settling periods |
+| `benches/sweep.sp`, with its loop cut to −40, 27 and 85 C | the bridge phase of wien_core at 500 kHz |
+| `benches/drive.sp`, with its loop cut to one temperature | the drive lag at that temperature |
+| `benches/va.sp`, at one temperature | the phase of the fundamental of I(OUTP) − I(OUTN) against CKP − CKN for the block and for the model, over six periods after four settling periods |
 
-It prints error_mdeg, the transient's phase less the sum, and the row holds it within ±5 mdeg. Because the sum reads its lag from the drive deck, a drive deck stuck at one temperature shows up here. The planted fault stuck_drive_temperature pins the deck's loop to 27 C, so at −40 and 85 C the sum takes the lag of 27 C, about 10 mdeg off. In the CI run of this commit the fault gave +8.52 mdeg at −40 C and −11.57 mdeg at 85 C, and the row caught it. The row runs at tt only, because the trim study and the Verilog-A model take the sum at the typical corner.
+Each temperature runs its drive and va decks in a folder of its own, and the three temperatures run at once, one ngspice thread each. The bench prints summed_error_mdeg, the block's transient phase less the sum, once for each temperature, and the row holds it within ±5 mdeg. Because the sum reads its lag from the drive deck, a drive deck stuck at one temperature shows up here. The planted fault stuck_drive_temperature pins the deck's loop to 27 C, so at −40 and 85 C the sum takes the lag of 27 C, about 10 mdeg off. The row runs at tt only, because the trim study and the Verilog-A model take the sum at the typical corner.
+
+A loop of the bench stuck at one temperature would not move the summed error, so the bench also prints span_deg, the block's largest less least transient phase over the three temperatures. The row transient_span asks for at least 0.6 degrees, and the block gives about 0.8.
 
 ### Settling
 
-The long transient needs more settling than the drive deck, since the output currents carry the bridge's own time constant of about 0.84 µs. We ran signoff's deck at tt by hand for twelve periods from the settled start (not committed) and took the phase over six periods from each start. Starting after two periods gave −2518.12 mdeg, after three −2519.51, after four −2519.64, and after five and six −2519.65. So four settling periods leave 0.014 mdeg. Single periods from the fifth on agree within 0.002 mdeg. The same run with the step held to 0.25 ns took 353 s and gave −2519.88 mdeg after four periods, 0.24 mdeg below the bench's 1 ns step. A 10 ns step with trtol = 1, which serves the delay bench, moved the phase by 7.5 mdeg here, so the summed and drive decks keep the 1 ns step.
+The long transient needs more settling than the drive deck, since the output currents carry the bridge's own time constant of about 0.84 µs. We ran signoff's deck at tt by hand for twelve periods from the settled start (not committed) and took the phase over six periods from each start. Starting after two periods gave −2518.12 mdeg, after three −2519.51, after four −2519.64, and after five and six −2519.65. So four settling periods leave 0.014 mdeg. Single periods from the fifth on agree within 0.002 mdeg. The same run with the step held to 0.25 ns took 353 s and gave −2519.88 mdeg after four periods, 0.24 mdeg below the bench's 1 ns step. A 10 ns step with trtol = 1, which serves the delay bench, moved the phase by 7.5 mdeg here, so the drive and va decks keep the 1 ns step.
 
 ### Results
 
-These figures come from `signoff sim signoff/wien_bridge.toml summed --corner tt` on 19 December 2026.
+These figures come from `signoff sim signoff/wien_bridge.toml va --corner tt` on 20 December 2026.
 
-| temperature | bridge phase | drive lag | sum | transient | error_mdeg |
+| temperature | bridge phase | drive lag | sum | transient | summed_error_mdeg |
 |---|---|---|---|---|---|
-| −40 C | −2.0352° | 110.53 mdeg | −2.1458° | −2.1473° | −1.55 |
-| 27 C | −2.3975° | 120.60 mdeg | −2.5181° | −2.5196° | −1.54 |
-| 85 C | −2.8202° | 130.66 mdeg | −2.9509° | −2.9524° | −1.52 |
+| −40 C | −2.0352° | 110.53 mdeg | −2.1458° | −2.1474° | −1.65 |
+| 27 C | −2.3975° | 120.60 mdeg | −2.5181° | −2.5197° | −1.64 |
+| 85 C | −2.8202° | 130.66 mdeg | −2.9509° | −2.9525° | −1.63 |
 
-The sum and the transient agree within 1.6 mdeg at tt, against the ±5 mdeg of the row. The error hardly moves with temperature, so the trim takes it out with the offset. We traced part of it. An AC run of the whole block with ideal sources on DP and DN (by hand at tt and 27 C, with the drivers' clocks held static, not committed) gives a bridge phase of −2399.83 mdeg, 2.3 mdeg below wien_core on its own. That is the wiring of the block around the core, and a change of about 1 fF on a 10 pF capacitor would give it. We have not traced the remaining 0.8 mdeg, which has the other sign.
+The span of the transient phase is 0.805 degrees. The sum and the transient agree within 1.7 mdeg at tt, against the ±5 mdeg of the row. The error hardly moves with temperature, so the trim takes it out with the offset. We traced part of it. An AC run of the whole block with ideal sources on DP and DN (by hand at tt and 27 C, with the drivers' clocks held static, not committed) gives a bridge phase of −2399.83 mdeg, 2.3 mdeg below wien_core on its own. That is the wiring of the block around the core, and a change of about 1 fF on a 10 pF capacitor would give it. We have not traced the remaining 0.7 mdeg, which has the other sign.
 
-The row runs at tt only, but we ran the bench at the other corners once with `signoff sim signoff/wien_bridge.toml summed --corner ss` and `--corner ff` on the same day. error_mdeg came to −1.35, −1.32 and −1.29 at ss and −1.68, −1.66 and −1.65 at ff, at −40, 27 and 85 C. One summed run at 27 C took 141 s of wall time beside two other runs, of which the sweep took 1 s, the drive deck 26 s and the long transient 114 s. The ss and ff figures come from an earlier version of the bench that ran the drive deck at all three of its temperatures and used the lag at the run's temperature, which is the same point of the same deck.
+The summed bench that made this check before the va bench gave −1.55, −1.54 and −1.52 mdeg with the block alone in its deck (`signoff sim signoff/wien_bridge.toml summed --corner tt`, 19 December 2026). With the model in the same deck, ngspice takes other time steps, which moves the block's phase by about 0.1 mdeg. The old bench also ran once at ss and ff, where error_mdeg came to −1.35, −1.32 and −1.29 at ss and −1.68, −1.66 and −1.65 at ff, at −40, 27 and 85 C.
+
+## Verilog-A model
+
+We hand the block over with a behavioural model, `views/veriloga/wien_bridge.va`, for a designer who simulates the sensor tile without the transistors. `cavlet/veriloga.py` writes it from the extracted wien_core and the committed lag table `benches/drive_lag.toml`, and `make build` writes it again into build/veriloga and compiles it there with OpenVAF. The [[rebuilt]] entry of `signoff/wien_bridge.toml` holds the committed file equal to the built one, so a change to the core, the lag table or the generator must be committed with its model. The compiled file is never committed.
+
+The file holds two modules. wien_bridge is the whole block, with the symbol's ports, and wien_core is the bridge alone with an ideal drive at DP and DN.
+
+| port | module | direction | what the model does there |
+|---|---|---|---|
+| CKP, CKN | wien_bridge | input | each clock drives its own driver, with a threshold at VDD/2 |
+| OUTP, OUTN | both | output | output currents of the bridge, into a virtual ground at VDD/2 as the integrator holds them |
+| VDD | wien_bridge | supply | read as a voltage for the drive level and the lag, and draws no current |
+| VSS | both | ground | the bridge's VSS and the reference of every node |
+| DP, DN | wien_core | input | the drive of each half |
+
+### Bridge
+
+The bridge is every element of the extracted wien_core as `cavlet/bridge_model.py` flattens it. Each rppd unit is its own section, with its body between two inner nodes, a contact head from each inner node to the unit's terminal, and an end capacitance from each inner node to VSS. Each cap_cmim unit keeps its series resistance, and every wiring resistor and capacitor keeps its junction. Lumping a string's inner capacitance at its ends would cost about 80 mdeg (design review DR19). The generator then drops only what cannot change a port current. Parts that hang from the network by one node go, constant resistors in series through a node that touches nothing else become one, and constant elements of one kind between the same two nodes are added up. Elements that follow temperature are never joined. That takes the 1460 extracted elements down to 1361 on 435 inner nodes.
+
+The elements that follow temperature take the kit's laws at tt, about 27 C, with ΔT = T − 27 C.
+
+| value | law | what it is |
+|---|---|---|
+| r_body | 3952.982 Ω · (1 + 1.7e-4 · ΔT + 4.0e-7 · ΔT²) | body of a 2 µm × 30.59 µm rppd unit at the typical sheet, postsim = 1 |
+| r_head | 15.25 Ω · (1 − 9.5e-4 · ΔT) | one contact head |
+| c_plates | 0.625052 pF · (1 + 3.6e-6 · ΔT + 2.0e-9 · ΔT²) | one 20.36 µm cap_cmim unit, area and perimeter terms |
+
+The end capacitances and the wiring are constant, as the kit and the extraction give them. Every value is printed to seven significant digits, so that the file does not change with the last bits of a sum, whose order follows Magic's net names.
+
+### Drivers
+
+Each driver is a threshold, a first-order lag and an output resistance. The threshold is a tanh of 50 mV width about VDD/2, which is odd about its midpoint, so a clock with equal edges gives a drive whose edges are centred on its own, and an AC run sees a gain of VDD/(2 · 50 mV). The lag is a node of its own whose equation is divided by 1 kΩ, because on a node of unit conductance the same equation stalled ngspice at reltol = 1e-5. The output resistance is 9.36 Ω, the mean of the zout bench's four values at tt ("Driver pair", section Results). At 500 kHz a first-order lag and a pure delay of 670 ps differ by about 2e-7 degrees, and the bridge is linear, so only the fundamental matters.
+
+The drive bench measures its lag at DP with the bridge as its load, and that figure already holds the 5.6 mdeg by which the output resistance turns the drive back (section Drive lag, Hand check). The generator therefore solves for the lag's time constant with the model's own output resistance and bridge in place. It works out the phase of DP − DN against the drivers' open-circuit drive by nodal analysis of the core with 9.36 Ω in front of each input, and takes τ = tan(lag + that phase)/(2π · 500 kHz). Adding the output resistance after a lag fitted to the whole figure would count it twice (design review DR20). The generator then works the lag out again from the printed time constants and stops if it misses the table anywhere by more than 0.001 mdeg.
+
+The lag table comes from `signoff sim signoff/wien_bridge.toml drive --corner tt --at vdd=3.0,3.3,3.6` on 20 December 2026, which `benches/drive_fit.py --store` keeps with the names of its run folders. The trim study reads its 3.3 V row. The model takes all nine points and goes straight between them, first in temperature and then in supply, and straight on past the end points.
+
+| VDD | lag at −40 C | lag at 27 C | lag at 85 C | τ at −40 C | τ at 27 C | τ at 85 C |
+|---|---|---|---|---|---|---|
+| 3.0 V | 117.40 mdeg | 128.65 mdeg | 139.70 mdeg | 619.32 ps | 681.98 ps | 743.60 ps |
+| 3.3 V | 110.53 mdeg | 120.60 mdeg | 130.66 mdeg | 581.13 ps | 637.29 ps | 693.38 ps |
+| 3.6 V | 105.46 mdeg | 114.53 mdeg | 123.71 mdeg | 552.99 ps | 603.59 ps | 654.76 ps |
+
+At 27 C the lag moves by −23.5 mdeg/V between 3.0 and 3.6 V, as design review DR24 found.
+
+### Accuracy
+
+Two benches hold the model. The va bench runs it beside the extracted block on the same clocks in one transient deck (section Summed phase), and prints phase_error_deg, the magnitude of the model's phase less the block's at each temperature, which the locked row va_phase holds within 0.02 degrees. The va_ac bench runs an AC deck at 500 kHz at the sweep's 14 temperatures and prints two figures, each held by a row of our own at tt.
+
+| figure | row | what it compares | limit |
+|---|---|---|---|
+| va.phase_error_deg | va_phase | the model against the extracted block, transient at −40, 27 and 85 C | 0.02 deg |
+| va_ac.bridge_error_mdeg | va_bridge | wien_core of the model against the extracted core, both on an ideal drive | ±0.5 mdeg |
+| va_ac.sweep_error_mdeg | va_sweep | wien_bridge of the model against the sensor phase, the extracted core's phase less the committed lag at 3.3 V | ±5 mdeg |
+
+The transient figures come from `signoff sim signoff/wien_bridge.toml va --corner tt` and the runs at the other supplies from the same command with `--at vdd=3.0,3.6`, all on 20 December 2026.
+
+| VDD | model less block at −40 C | at 27 C | at 85 C |
+|---|---|---|---|
+| 3.0 V | +2.075 mdeg | +2.063 mdeg | +2.050 mdeg |
+| 3.3 V | +2.091 mdeg | +2.077 mdeg | +2.062 mdeg |
+| 3.6 V | +2.102 mdeg | +2.090 mdeg | +2.079 mdeg |
+
+The model agrees with the block within 2.1 mdeg everywhere, a tenth of the row. Nearly all of it is the block's wiring around the core, which the model leaves out because it is drawn from wien_core alone (section Summed phase, Results). `signoff sim signoff/wien_bridge.toml va_ac --corner tt` on the same day gave bridge_error_mdeg from 0.2031 to 0.2034 and sweep_error_mdeg from 0.2015 to 0.2034 over the 14 temperatures. The 0.2 mdeg is the depletion of the rppd body at the bridge's DC bias of 1.65 V, which ngspice's R3-CMC model has and the model leaves out, as the bridge model does ("Bridge model", section "Model against ngspice").
+
+The planted fault va_no_lag writes zeros in place of the time constants, so the model drives its bridge without the lag. It needs no transient, since va_sweep catches it in the AC bench. In `signoff run signoff/wien_bridge.toml` on 20 December 2026 it gave sweep_error_mdeg from 104.81 to 125.01 mdeg, the lag less the 5.7 mdeg or so that the output resistance still gives.
+
+### Hand checks
+
+We ran an AC deck by hand at tt (not committed) with the extracted core and both modules of the model on the same drive at 500 kHz.
+
+| check | by hand | model |
+|---|---|---|
+| whole model at 27 C against the bridge model of the same netlist less the tabled lag | −2.5178998° (−2.3972985° less 120.6013 mdeg) | −2.5178987° |
+| lag of the model's drive, its wien_bridge phase less its wien_core phase, at −40 C | 110.5289 mdeg (table) | 110.5289 mdeg |
+| the same at 27 C | 120.6013 mdeg | 120.6013 mdeg |
+| the same at 85 C | 130.6560 mdeg | 130.6560 mdeg |
+
+A lag counted twice would show 5.6 mdeg here, and a lag of the wrong sign 240 mdeg. The supply runs in the accuracy table hold the model to the block at 3.0 and 3.6 V as well as at 3.3 V. `tests/test_veriloga.py` also compiles a model written from a small netlist and holds ngspice's AC phase of both modules to the same nodal analysis in Python.
+
+### Loading the model in ngspice
+
+Compile the file with OpenVAF and load the result before the netlist is read, in a `.spiceinit` or in `spinit`, as the kit loads its own models. ngspice takes the `.spiceinit` of the folder it runs in, so a bench that copies the kit's must add the line to that copy, as our benches do.
+
+```
+openvaf --target_cpu generic views/veriloga/wien_bridge.va --output wien_bridge.osdi
+
+* in .spiceinit
+osdi /path/to/wien_bridge.osdi
+
+* in the netlist
+.model wien_bridge_va wien_bridge
+nsensor ckp ckn outp outn vdd vss wien_bridge_va
+```
+
+An OSDI instance's name starts with N. The model reads the simulator's temperature through $temperature. In ngspice 45 a `reset` returns the temperature to the netlist's `.temp`, so a loop over temperatures sets `option temp` again after every reset. A transient of the model beside the extracted block ran twice as fast with `.option klu` as with ngspice's own solver.
+
+### Not covered
+
+The model is characterised at tt only. It has no mismatch, no noise and no supply current, and the depletion of the rppd body leaves it 0.2 mdeg off the extracted core. Its lag follows the drive bench's runs from −40 to 85 C and from 3.0 to 3.6 V, and beyond them it goes on straight, which no run has checked.
