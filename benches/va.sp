@@ -12,7 +12,7 @@ vmodel_outn model_outn 0 dc {vdd / 2}
 
 * Periods
 .param settle_periods = 4
-.param measured_periods = 6
+.param measured_periods = 2
 .param measured_start = {settle_periods * period}
 .param stop = {(settle_periods + measured_periods) * period}
 

@@ -29,8 +29,9 @@ OUTPUT_OHM = 9.36
 # gives drive edges centred on its own, and an AC run sees a gain of VDD / (2 · 0.05 V).
 SWITCH_VOLT = 0.05
 
-# The lag is a node of its own, and its equation is scaled by this resistance, because
-# the same equation on a node of unit conductance stalled ngspice at reltol = 1e-5.
+# The lag is a node of its own, and its equation is scaled by this resistance. A probe
+# filed with the model's specification saw a lag on a node of unit conductance stall
+# ngspice at reltol = 1e-5. Ours ran without the scale too, so this is a precaution.
 LAG_OHM = 1e3
 
 # The temperatures of the va bench, which the lag table must reach

@@ -90,11 +90,11 @@ First review
        2026). The summed row holds the bridge phase of the sweep deck less
        the lag of the drive deck against a transient of six settled periods
        at −40, 27 and 85 C, now in the va bench. At tt they agree within
-       1.66 mdeg against ±5 mdeg (``signoff sim signoff/wien_bridge.toml va
+       1.63 mdeg against ±5 mdeg (``signoff sim signoff/wien_bridge.toml va
        --corner tt``, 20 December 2026). The sum is formed by
        ``sensor_phase_deg`` in ``cavlet/sensor_phase.py``, which the trim
        study uses. The Verilog-A model takes the lag table of the drive
-       bench, and the va bench holds it within 2.1 mdeg of the transient of
+       bench, and the va bench holds it within 2.2 mdeg of the transient of
        the block at −40, 27 and 85 C against the 20 mdeg of va_phase.
    * - DR3
      - high

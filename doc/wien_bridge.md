@@ -282,7 +282,7 @@ The row summed_phase holds that sum against the whole block. The long transient 
 |---|---|
 | `benches/sweep.sp`, with its loop cut to −40, 27 and 85 C | the bridge phase of wien_core at 500 kHz |
 | `benches/drive.sp`, with its loop cut to one temperature | the drive lag at that temperature |
-| `benches/va.sp`, at one temperature | the phase of the fundamental of I(OUTP) − I(OUTN) against CKP − CKN for the block and for the model, over six periods after four settling periods |
+| `benches/va.sp`, at one temperature | the phase of the fundamental of I(OUTP) − I(OUTN) against CKP − CKN for the block and for the model, over two periods after four settling periods |
 
 Each temperature runs its drive and va decks in a folder of its own, and the three temperatures run at once, one ngspice thread each. The bench prints summed_error_mdeg, the block's transient phase less the sum, once for each temperature, and the row holds it within ±5 mdeg. Because the sum reads its lag from the drive deck, a drive deck stuck at one temperature shows up here. The planted fault stuck_drive_temperature pins the deck's loop to 27 C, so at −40 and 85 C the sum takes the lag of 27 C, about 10 mdeg off. The row runs at tt only, because the trim study and the Verilog-A model take the sum at the typical corner.
 
@@ -292,15 +292,17 @@ A loop of the bench stuck at one temperature would not move the summed error, so
 
 The long transient needs more settling than the drive deck, since the output currents carry the bridge's own time constant of about 0.84 µs. We ran signoff's deck at tt by hand for twelve periods from the settled start (not committed) and took the phase over six periods from each start. Starting after two periods gave −2518.12 mdeg, after three −2519.51, after four −2519.64, and after five and six −2519.65. So four settling periods leave 0.014 mdeg. Single periods from the fifth on agree within 0.002 mdeg. The same run with the step held to 0.25 ns took 353 s and gave −2519.88 mdeg after four periods, 0.24 mdeg below the bench's 1 ns step. A 10 ns step with trtol = 1, which serves the delay bench, moved the phase by 7.5 mdeg here, so the drive and va decks keep the 1 ns step.
 
+The va deck measures two periods where the summed bench before it measured six, which takes 40 % off the simulated time of the costliest deck in CI. We ran the bench both ways at tt (`signoff sim signoff/wien_bridge.toml va --corner tt`, 20 December 2026). Two periods moved the block's phase by 0.025 to 0.033 mdeg and the model's by 0.087 to 0.108 mdeg, so the model less the block grew by 0.06 to 0.08 mdeg. The model starts from its operating point, which is why it moves more. One run took 156 s of wall time with its three temperatures side by side, against 220 s with six periods.
+
 ### Results
 
-These figures come from `signoff sim signoff/wien_bridge.toml va --corner tt` on 20 December 2026.
+These figures come from `signoff sim signoff/wien_bridge.toml va --corner tt` on 20 December 2026, with two measured periods.
 
 | temperature | bridge phase | drive lag | sum | transient | summed_error_mdeg |
 |---|---|---|---|---|---|
-| −40 C | −2.0352° | 110.53 mdeg | −2.1458° | −2.1474° | −1.65 |
-| 27 C | −2.3975° | 120.60 mdeg | −2.5181° | −2.5197° | −1.64 |
-| 85 C | −2.8202° | 130.66 mdeg | −2.9509° | −2.9525° | −1.63 |
+| −40 C | −2.0352° | 110.53 mdeg | −2.1458° | −2.1474° | −1.63 |
+| 27 C | −2.3975° | 120.60 mdeg | −2.5181° | −2.5197° | −1.61 |
+| 85 C | −2.8202° | 130.66 mdeg | −2.9509° | −2.9525° | −1.60 |
 
 The span of the transient phase is 0.805 degrees. The sum and the transient agree within 1.7 mdeg at tt, against the ±5 mdeg of the row. The error hardly moves with temperature, so the trim takes it out with the offset. We traced part of it. An AC run of the whole block with ideal sources on DP and DN (by hand at tt and 27 C, with the drivers' clocks held static, not committed) gives a bridge phase of −2399.83 mdeg, 2.3 mdeg below wien_core on its own. That is the wiring of the block around the core, and a change of about 1 fF on a 10 pF capacitor would give it. We have not traced the remaining 0.7 mdeg, which has the other sign.
 
@@ -336,7 +338,7 @@ The end capacitances and the wiring are constant, as the kit and the extraction 
 
 ### Drivers
 
-Each driver is a threshold, a first-order lag and an output resistance. The threshold is a tanh of 50 mV width about VDD/2, which is odd about its midpoint, so a clock with equal edges gives a drive whose edges are centred on its own, and an AC run sees a gain of VDD/(2 · 50 mV). The lag is a node of its own whose equation is divided by 1 kΩ, because on a node of unit conductance the same equation stalled ngspice at reltol = 1e-5. The output resistance is 9.36 Ω, the mean of the zout bench's four values at tt ("Driver pair", section Results). At 500 kHz a first-order lag and a pure delay of 670 ps differ by about 2e-7 degrees, and the bridge is linear, so only the fundamental matters.
+Each driver is a threshold, a first-order lag and an output resistance. The threshold is a tanh of 50 mV width about VDD/2, which is odd about its midpoint, so a clock with equal edges gives a drive whose edges are centred on its own, and an AC run sees a gain of VDD/(2 · 50 mV). The lag is a node of its own whose equation is divided by 1 kΩ. A probe of OpenVAF and ngspice filed with the model's specification saw a lag on a node of unit conductance stall ngspice at reltol = 1e-5. Ours did not stall without the scale either (a transient of the model alone at 27 C, run by hand), so the scale is only a precaution. The output resistance is 9.36 Ω, the mean of the zout bench's four values at tt ("Driver pair", section Results). At 500 kHz a first-order lag and a pure delay of 670 ps differ by about 2e-7 degrees, and the bridge is linear, so only the fundamental matters.
 
 The drive bench measures its lag at DP with the bridge as its load, and that figure already holds the 5.6 mdeg by which the output resistance turns the drive back (section Drive lag, Hand check). The generator therefore solves for the lag's time constant with the model's own output resistance and bridge in place. It works out the phase of DP − DN against the drivers' open-circuit drive by nodal analysis of the core with 9.36 Ω in front of each input, and takes τ = tan(lag + that phase)/(2π · 500 kHz). Adding the output resistance after a lag fitted to the whole figure would count it twice (design review DR20). The generator then works the lag out again from the printed time constants and stops if it misses the table anywhere by more than 0.001 mdeg.
 
@@ -360,15 +362,15 @@ Two benches hold the model. The va bench runs it beside the extracted block on t
 | va_ac.bridge_error_mdeg | va_bridge | wien_core of the model against the extracted core, both on an ideal drive | ±0.5 mdeg |
 | va_ac.sweep_error_mdeg | va_sweep | wien_bridge of the model against the sensor phase, the extracted core's phase less the committed lag at 3.3 V | ±5 mdeg |
 
-The transient figures come from `signoff sim signoff/wien_bridge.toml va --corner tt` and the runs at the other supplies from the same command with `--at vdd=3.0,3.6`, all on 20 December 2026.
+The transient figures come from `signoff sim signoff/wien_bridge.toml va --corner tt` and the runs at the other supplies from the same command with `--at vdd=3.0,3.6`, all on 20 December 2026 with two measured periods.
 
 | VDD | model less block at −40 C | at 27 C | at 85 C |
 |---|---|---|---|
-| 3.0 V | +2.075 mdeg | +2.063 mdeg | +2.050 mdeg |
-| 3.3 V | +2.091 mdeg | +2.077 mdeg | +2.062 mdeg |
-| 3.6 V | +2.102 mdeg | +2.090 mdeg | +2.079 mdeg |
+| 3.0 V | +2.138 mdeg | +2.131 mdeg | +2.126 mdeg |
+| 3.3 V | +2.153 mdeg | +2.145 mdeg | +2.138 mdeg |
+| 3.6 V | +2.164 mdeg | +2.158 mdeg | +2.156 mdeg |
 
-The model agrees with the block within 2.1 mdeg everywhere, a tenth of the row. Nearly all of it is the block's wiring around the core, which the model leaves out because it is drawn from wien_core alone (section Summed phase, Results). `signoff sim signoff/wien_bridge.toml va_ac --corner tt` on the same day gave bridge_error_mdeg from 0.2031 to 0.2034 and sweep_error_mdeg from 0.2015 to 0.2034 over the 14 temperatures. The 0.2 mdeg is the depletion of the rppd body at the bridge's DC bias of 1.65 V, which ngspice's R3-CMC model has and the model leaves out, as the bridge model does ("Bridge model", section "Model against ngspice").
+The model agrees with the block within 2.2 mdeg everywhere, about a tenth of the row. Nearly all of it is the block's wiring around the core, which the model leaves out because it is drawn from wien_core alone (section Summed phase, Results). `signoff sim signoff/wien_bridge.toml va_ac --corner tt` on the same day gave bridge_error_mdeg from 0.2031 to 0.2034 and sweep_error_mdeg from 0.2015 to 0.2034 over the 14 temperatures. The 0.2 mdeg is the depletion of the rppd body at the bridge's DC bias of 1.65 V, which ngspice's R3-CMC model has and the model leaves out, as the bridge model does ("Bridge model", section "Model against ngspice").
 
 The planted fault va_no_lag writes zeros in place of the time constants, so the model drives its bridge without the lag. It needs no transient, since va_sweep catches it in the AC bench. In `signoff run signoff/wien_bridge.toml` on 20 December 2026 it gave sweep_error_mdeg from 104.81 to 125.01 mdeg, the lag less the 5.7 mdeg or so that the output resistance still gives.
 
