@@ -45,9 +45,7 @@ build/netlist/trim_rom.spice: build/netlist/rom_array.spice $(wildcard xschem/ro
 build/netlist/rom_array.spice: cavlet/rom/contents.txt cavlet/rom/contents.py scripts/write_rom_array.py $(VENV)/installed
 	$(PYTHON) scripts/write_rom_array.py cavlet/rom/contents.txt $@
 
-# The Verilog-A model, from the extracted core and the committed lag table. OpenVAF's
-# default optimisation took 69 s for this file and ran the va deck no faster, so we
-# compile without it. Its default target is the host's own CPU, so we name a generic one.
+# The Verilog-A model, from the extracted core and the committed lag table
 build/extracted/wien_core.spice: build/gds/wien_core.gds build/netlist/wien_core.spice
 	$(SIGNOFF) extract signoff/wien_bridge.toml wien_core
 
@@ -55,6 +53,9 @@ $(MODEL).va: build/extracted/wien_core.spice benches/drive_lag.toml cavlet/veril
 		cavlet/sensor_phase.py cavlet/spice.py $(VENV)/installed
 	$(PYTHON) -m cavlet.veriloga build/extracted/wien_core.spice benches/drive_lag.toml $@
 
+# OpenVAF's default optimisation took 69 s for this file and ran the va deck no
+# faster, so we compile without it. Its default target is the host's own CPU, so we
+# name a generic one.
 $(MODEL).osdi: $(MODEL).va
 	openvaf --opt_lvl 0 --target_cpu generic $< --output $@
 

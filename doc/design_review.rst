@@ -160,8 +160,12 @@ First review
        HOME took 2524 s under ``taskset -c 0,1`` on 20 December 2026, of
        which the primitives run's checks took 55 s, the trim_rom run's
        358 s (DRC 55 s, spec 215 s, faults 85 s) and the wien_bridge run's
-       2084 s (spec 1140 s, faults 852 s). The CACE runs of the budget do
-       not exist yet, so the row stays open until the timing covers them.
+       2084 s (spec 1140 s, faults 852 s). With the Verilog-A model and
+       its va bench in place of the summed bench, and the faults that
+       change a layout built with ``make layouts``, .ci/run on a clean clone
+       of 71c3a07 took 1988 s on two cores (DR21). The CACE runs of the
+       budget do not exist yet, so the row stays open until the timing
+       covers them.
    * - DR4
      - medium
      - The area row judges the bounding box. A TopMetal1 track between MIM
@@ -589,7 +593,12 @@ not built yet, and DR24 to the next accuracy study.
        decks in a folder of its own and prints phase_error_deg,
        summed_error_mdeg and span_deg. The row transient_span gave
        0.805 degrees, and the va_ac bench holds the rows va_bridge and
-       va_sweep. CI_FIGURE
+       va_sweep. .ci/run on a clean clone of 71c3a07 with an empty HOME
+       took 1988 s on two cores (``taskset -c 2,3``) on 20 December 2026,
+       while the run of 497f290 shared the machine on two other cores, of
+       which the wien_bridge run's checks took 1472 s (spec 928 s, faults
+       447 s). The run of 497f290, whose va deck still measured six
+       periods, took 2263 s under ``taskset -c 0,1`` beside it.
    * - DR22
      - medium
      - The command benches copy the kit's .spiceinit into their folder,
