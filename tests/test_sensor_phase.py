@@ -373,6 +373,8 @@ def test_supply_lags_are_read_by_supply(tmp_path):
     (STORED + TYPICAL + SUPPLY.replace("[3.0, 3.6]", '[3.0, "3.6"]'), "not numbers"),
     (STORED + TYPICAL + SUPPLY.replace("[3.0, 3.6]", "[3.6, 3.6]"), "the lags at 3.6 V are given twice"),
     (STORED + TYPICAL + SUPPLY.replace("[3.0, 3.6]", "[3.0, 3.3]"), "the lags at 3.3 V are given twice"),
+    (STORED + TYPICAL + SUPPLY.replace("[3.0, 3.6]", "[3.0, nan]"), "not numbers"),
+    (STORED + TYPICAL.replace("vdd_v = 3.3", "vdd_v = nan") + SUPPLY, r"needs vdd_v and a \[supply\] table"),
     (STORED + TYPICAL.replace("temperatures_c", "temperature_c") + SUPPLY, "temperatures_c is missing"),
     (None, "no such file"),
 ])
@@ -381,17 +383,6 @@ def test_bad_supply_lags_fail(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(PhaseError, match=message):
-        read_supply_lags(path)
-
-
-@pytest.mark.parametrize("text", [
-    STORED + TYPICAL + SUPPLY.replace("[3.0, 3.6]", "[3.0, nan]"),
-    STORED + TYPICAL.replace("vdd_v = 3.3", "vdd_v = nan") + SUPPLY,
-])
-def test_supply_that_is_no_number_fails(tmp_path, text):
-    path = tmp_path / "lag.toml"
-    path.write_text(text)
-    with pytest.raises(PhaseError, match="supply"):
         read_supply_lags(path)
 
 
