@@ -8,16 +8,16 @@ export PYTHONPATH := $(CURDIR)
 CELLS := rppd_array cmim_array wien_core driver_pair wien_bridge trim_rom
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-GENERATORS := scripts/build_layout.py $(filter-out cavlet/veriloga.py,$(wildcard cavlet/*.py cavlet/rom/*.py)) cavlet/rom/contents.txt
+GENERATORS := scripts/build_layout.py $(filter-out cavlet/veriloga.py cavlet/cace_results.py,$(wildcard cavlet/*.py cavlet/rom/*.py)) cavlet/rom/contents.txt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL := build/veriloga/wien_bridge
 
-.PHONY: all build layouts test check-rings check-arrays pending plot trim-breakdown
+.PHONY: all build layouts test check-rings check-arrays pending plot trim-breakdown datasheet
 
 all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
 
-build: layouts $(MODEL).osdi
+build: layouts $(MODEL).osdi build/lef/wien_bridge.lef
 
 # Layouts and netlists only. The faults that break a layout build this, because
 # signoff extract refuses a cell that fails LVS, and the model needs it.
@@ -45,9 +45,11 @@ build/netlist/trim_rom.spice: build/netlist/rom_array.spice $(wildcard xschem/ro
 build/netlist/rom_array.spice: cavlet/rom/contents.txt cavlet/rom/contents.py scripts/write_rom_array.py $(VENV)/installed
 	$(PYTHON) scripts/write_rom_array.py cavlet/rom/contents.txt $@
 
+# Extracted netlists, for the Verilog-A model and the CACE testbenches
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	$(SIGNOFF) extract signoff/wien_bridge.toml $*
+
 # The Verilog-A model, from the extracted core and the committed lag table
-build/extracted/wien_core.spice: build/gds/wien_core.gds build/netlist/wien_core.spice
-	$(SIGNOFF) extract signoff/wien_bridge.toml wien_core
 
 $(MODEL).va: build/extracted/wien_core.spice benches/drive_lag.toml cavlet/veriloga.py cavlet/bridge_model.py \
 		cavlet/sensor_phase.py cavlet/spice.py $(VENV)/installed
@@ -58,6 +60,25 @@ $(MODEL).va: build/extracted/wien_core.spice benches/drive_lag.toml cavlet/veril
 # name a generic one.
 $(MODEL).osdi: $(MODEL).va
 	openvaf --opt_lvl 0 --target_cpu generic $< --output $@
+
+# The LEF abstract of the block. Magic runs in a scratch folder, since it may leave
+# files in the folder it starts in.
+build/lef/wien_bridge.lef: build/gds/wien_bridge.gds scripts/write_lef.tcl
+	mkdir -p build/lef/magic
+	cd build/lef/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(CURDIR)/scripts/write_lef.tcl </dev/null >magic.log 2>&1 || { cat magic.log >&2; exit 1; }
+
+# The CACE datasheet over its whole grid of corners, temperatures and supplies, into
+# doc/datasheet/cace. The tables are stored even when a figure fails, so that the
+# failure is committed with the run, and the target then fails with CACE's status.
+JOBS ?= $(shell nproc)
+
+EXTRACTED := $(addprefix build/extracted/,wien_core.spice driver_pair.spice wien_bridge.spice)
+
+datasheet: build $(EXTRACTED) $(VENV)/installed
+	status=0; scripts/cace.sh -j $(JOBS) --max-runs 3 || status=$$?; \
+	$(PYTHON) -m cavlet.cace_results cace/wien_bridge.yaml build/cace/runs doc/datasheet/cace || status=1; \
+	exit $$status
 
 # The phase plot of doc/bridge_model.md, from a fresh sweep at every corner
 plot: build $(VENV)/installed

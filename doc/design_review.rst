@@ -525,8 +525,7 @@ Fourth round: hand-over views
 -----------------------------
 
 These findings come from "Design review of the architecture", section
-"Fourth round: hand-over views". DR23 belongs to the CACE datasheet, which is
-not built yet, and DR24 to the next accuracy study.
+"Fourth round: hand-over views". DR24 belongs to the next accuracy study.
 
 .. list-table::
    :header-rows: 1
@@ -617,3 +616,28 @@ not built yet, and DR24 to the next accuracy study.
        entry passed. The fault va_no_lag was caught by va_sweep with 104.81
        to 125.01 mdeg over the 14 temperatures (``signoff run
        signoff/wien_bridge.toml``, 20 December 2026).
+   * - DR23
+     - high
+     - CACE points its device netlist at the schematic, captured again
+       from xschem on every run, so the datasheet would print f0 of
+       495.9 kHz against 470.4 kHz extracted at tt and 27 C. It runs every
+       combination of its conditions, so three corner libraries as
+       conditions make 27 corners, none tied to its supply and
+       temperature, and whole-block transients at 14 temperatures would
+       take about 20 CPU-hours.
+     - The testbenches include the netlists of ``signoff extract`` and
+       check their first line. One ``corner`` condition selects an include
+       with the three ``.lib`` lines, the supply and the temperature. Phase
+       against temperature runs by AC on wien_core, transients only at each
+       corner's point. The CI point is f0 by AC against ac.f0_khz.
+     - The CI point within 0.01 % of signoff's figure.
+     - Covered. Each testbench in ``cace/templates`` includes
+       build/extracted/CELL.spice and stops ngspice with exit code 1 when
+       its first line does not say that Magic extracted it, and
+       ``scripts/cace.sh`` makes the symbols primitives so that xschem
+       writes no schematic beside it. A first trial run without that gave
+       495.92 kHz. The grid is 64 runs, 9 of them whole-block transients,
+       in 64 s on 8 cores (``make datasheet``, 20 December 2026).
+       ``tests/test_cace.py`` gave 470.4026 kHz from CACE against
+       470.401 kHz from ``signoff sim signoff/wien_bridge.toml ac --corner
+       tt``, 3.4e-6 apart ("Sensor bridge block", section CACE datasheet).

@@ -17,9 +17,10 @@ environment in `.venv`.
 | `make` | builds every layout and netlist into `build/`, then runs `signoff run signoff/wien_bridge.toml` |
 | `make test` | builds, runs pytest, runs `signoff run` once on every configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets are `make build` (layouts and netlists only), `make check-rings`
-(the guard-ring check on the built rppd array) and `make plot` (the sweep at
-every corner and the phase plot of the design notes). `make check-arrays` checks
+Other targets are `make build` (layouts, netlists, the Verilog-A model and the LEF), `make check-rings`
+(the guard-ring check on the built rppd array), `make plot` (the sweep at
+every corner and the phase plot of the design notes) and `make datasheet` (the
+CACE datasheet over its whole grid, on all cores unless `JOBS` says otherwise). `make check-arrays` checks
 the centroids and dummies of both built arrays. The cells built so far are
 the resistor array rppd_array, the capacitor array cmim_array, the bridge core
 wien_core, the bridge drivers driver_pair and the whole block wien_bridge, which
@@ -32,7 +33,12 @@ The block is handed over with a Verilog-A model, `views/veriloga/wien_bridge.va`
 which `make build` writes from the extracted core and the drive lag and compiles
 with OpenVAF. The va bench holds the model against one long transient of the
 extracted block, which also checks the bridge phase less the drive lag, and the
-va_ac bench holds it against the extracted core over temperature. Each primitive is also signed off on its own in small test cases,
+va_ac bench holds it against the extracted core over temperature. Its LEF
+abstract, `views/lef/wien_bridge.lef`, is written by Magic from the GDS, and its
+CACE datasheet `cace/wien_bridge.yaml` runs xschem testbenches on the extracted
+netlists over corners, temperature and supply. `make datasheet` runs that whole
+grid and commits CACE's results into `doc/datasheet/cace`, and pytest runs one
+point of it against signoff's figure. Each primitive is also signed off on its own in small test cases,
 which pytest writes into `tests/cases` and `signoff/primitives.toml` signs off,
 with the extracted R or C of every resistor and capacitor case held against
 the kit's PCell value. The trim bench runs 40 Monte Carlo samples of the bridge
@@ -52,7 +58,9 @@ in `doc/`.
 The project needs these tools on the machine, as the `chip` machines have them:
 KLayout, xschem, Magic, Netgen, ngspice 45, OpenVAF (`openvaf`), the IHP SG13G2 process kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command. `.ci/run` installs the Debian
-packages that we use by name and checks that the rest are present.
+packages that we use by name and checks that the rest are present. CACE 2.13.0,
+which runs the datasheet, comes from PyPI into `.venv` with the other Python
+packages that `pyproject.toml` names.
 
 `signoff` is the project's sign-off. Its last line decides, and only
 `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that
@@ -64,11 +72,12 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, the logic rows, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study, the trim words and the writer of the Verilog-A model; `cavlet/rom/` holds the ROM's cells, one module each, and its contents file |
-| `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister, the sweep plot, the writer of the trim words and the writer of the ROM array's netlist |
+| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, the logic rows, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study, the trim words, the writer of the Verilog-A model and the reader of CACE runs; `cavlet/rom/` holds the ROM's cells, one module each, and its contents file |
+| `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister, the sweep plot, the writer of the trim words, the writer of the ROM array's netlist, the LEF writer and the CACE launcher |
 | `xschem/` | schematics and symbols |
 | `benches/` | testbenches and command benches, with the curvature, drive lag and trim coefficients that they store from named runs |
-| `views/` | hand-over views, today the Verilog-A model of wien_bridge, written by `cavlet/veriloga.py` |
+| `views/` | hand-over views of wien_bridge, the LEF abstract written by Magic (`scripts/write_lef.tcl`) and the Verilog-A model written by `cavlet/veriloga.py` |
+| `cace/` | the CACE datasheet of wien_bridge, its xschem testbenches in `cace/templates` and the include of each corner |
 | `signoff/` | configurations, the locked limits files, the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and, in `doc/datasheet/cace`, the result tables of the last CACE run |
 | `tests/` | pytest files, the primitive cases (`cases/`, netlists committed and GDS written by pytest), fixtures and planted faults |

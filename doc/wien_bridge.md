@@ -31,6 +31,24 @@ The ring is 5 µm wide and lies 2 µm outside everything else. VDD is on Metal2 
 
 The top cell also labels DP, DN, XP and XN on Metal4, so that benches can probe them on the extracted block and under a layout fault. They are not ports.
 
+## LEF abstract
+
+We hand the block to the level above with a LEF abstract, `views/lef/wien_bridge.lef`. `scripts/write_lef.tcl` has Magic read the built GDS after `gds readonly true` and write the abstract with `lef write -hide -pinonly`, and `make build` writes it again into build/lef. Magic makes a port of each label that sits on a pin shape, so the six ports become pins and the probe labels do not. The script stops when it finds any other set of ports. With -pinonly each pin is its pin shape alone, and with -hide each metal is one obstruction with the pins cut out, so a router at the level above cannot take a wire across the bridge.
+
+signoff's lef check holds the abstract against the layout, with each pin on its own net's metal and every piece of metal under a PIN or OBS. The [[rebuilt]] entry of `signoff/wien_bridge.toml` holds the committed file equal to the built one, so a change of the layout is committed together with its abstract.
+
+| entry | direction | use | layer | shape |
+|---|---|---|---|---|
+| SIZE | | | | 240.16 µm × 356.21 µm, with the cell's origin 10.00 µm from the left edge and 126.05 µm above the bottom edge |
+| CKP | INPUT | SIGNAL | Metal4 | 1.00 µm × 3.40 µm on the left edge at y = −70.35 µm |
+| CKN | INPUT | SIGNAL | Metal4 | 1.00 µm × 3.40 µm on the right edge at y = −70.35 µm |
+| OUTP | OUTPUT | SIGNAL | Metal4 | 1.00 µm × 1.00 µm on the bottom edge at x = 128.93 µm |
+| OUTN | OUTPUT | SIGNAL | Metal4 | 1.00 µm × 1.00 µm on the bottom edge at x = 120.23 µm |
+| VDD | INOUT | POWER | Metal2 | 5.00 µm × 8.55 µm on the ring, one on the left edge and one on the right |
+| VSS | INOUT | GROUND | Metal3 | 5.00 µm × 6.00 µm on the ring, one on the left edge and one on the right |
+
+Magic also gives CKP and CKN an ANTENNAGATEAREA of 2.145 µm², which is the gate area of the first inverter of each chain. Under OBS, Metal2 and Metal3 cover the whole cell, and Metal4 covers it up to y = 153.56 µm less a 1 µm frame along the side and bottom edges, where its pins sit. Each pin is cut out of its metal's obstruction with 0.21 µm of space around it. GatPoly and Metal1 cover the drivers and the resistor array, and Metal5, TopMetal1 and TopMetal2 cover the capacitor array.
+
 ## Extraction
 
 wien_bridge is extracted with parasitics = "rc", as driver_pair and wien_core are, so the benches on the block see the same devices as those on its parts. Magic's resistance extraction ran on the whole block, so no 'tool:' row stands in. These figures come from `signoff run signoff/wien_bridge.toml -v` on the commit that adds the block.
@@ -407,3 +425,48 @@ An OSDI instance's name starts with N. The model reads the simulator's temperatu
 ### Not covered
 
 The model is characterised at tt only. It has no mismatch, no noise and no supply current, and the depletion of the rppd body leaves it 0.2 mdeg off the extracted core. Its lag follows the drive bench's runs from −40 to 85 C and from 3.0 to 3.6 V, and beyond them it goes on straight, which no run has checked.
+
+## CACE datasheet
+
+The block's datasheet for CACE is `cace/wien_bridge.yaml`, in the datasheet format 5.2 of CACE 2.13.0 with the PDK ihp-sg13g2. It lists the pins, one default condition and seven parameters, and each parameter names an xschem testbench in `cace/templates` that CACE netlists and runs with ngspice. `scripts/cace.sh` starts CACE from the project's root with the settings below, and `make datasheet` runs the whole grid through it and writes the result tables into `doc/datasheet/cace`. The rendered datasheet that a user reads first is built from those tables in a later issue.
+
+### Testbenches
+
+Each testbench draws the cell's symbol with the sources of the bench it follows, and its code block holds the corner include and the measurement. They measure what our benches measure, with the same stimuli.
+
+| testbench | cell, as extracted | follows | parameters |
+|---|---|---|---|
+| ac.sch | wien_core | benches/ac.py for the zero-phase frequency, benches/sweep.sp for the phase at 500 kHz | f0_typical, f0, phase |
+| zout.sch | driver_pair | benches/zout.sp | zout |
+| power.sch | wien_bridge | benches/power.sp with benches/block_stimulus.sp | supply_current, supply_current_vdd |
+| delay.sch | wien_bridge | benches/delay.sp with benches/block_stimulus.sp | delay |
+
+The figures are after extraction (design review DR23). CACE's own netlist of the device is the schematic, which it captures again from xschem on every run, so the testbenches do not use it. Each of them includes the netlist that `signoff extract` writes into build/extracted for its cell, and its control block reads the first line of that file and stops ngspice with exit code 1 unless it says that Magic extracted it. `scripts/cace.sh` also hands xschem a copy of each symbol of `xschem/` as a primitive, as CACE does with the datasheet's own cell, because xschem would otherwise write the cell's schematic into the testbench netlist beside the extracted one. Our first trial run had that fault and gave 495.92 kHz at tt and 27 C, the schematic's figure that DR23 predicted.
+
+CACE runs every combination of a parameter's conditions. So one condition, `corner`, takes tt, ss or ff and selects `cace/templates/corners/NAME.spice`, which holds that corner's three `.lib` lines (cornerMOShv, cornerRES and cornerCAP), its supply as corner_vdd and its temperature, as the locked limits file ties them. `tests/test_cace.py` holds the three files equal to the limits file. Temperature and VDD are conditions of their own only in the parameters that sweep them. The AC testbench sets the temperature with `option temp` after the corner's `.temp`, and the power testbench takes `vdd` from the parameter where one is given and the corner's supply otherwise.
+
+### Parameters and results
+
+A parameter carries the limits of the locked row that measures the same figure, and otherwise prints its figure with `any` as its limits. The results come from `make datasheet` on 20 December 2026 (CACE run RUN_2026-12-20_19-55-00), and every parameter passed.
+
+| parameter | conditions | runs | limits, from row | least | greatest |
+|---|---|---|---|---|---|
+| f0_typical | tt, 27 C | 1 | 350 to 700 kHz, f0 | 470.40 kHz | 470.40 kHz |
+| f0 | each corner, −40, 27 and 85 C | 9 | 350 to 700 kHz, f0 | 387.06 kHz (ss, 85 C) | 581.53 kHz (ff, −40 C) |
+| phase | each corner, the sweep's 14 temperatures | 42 | printed | −10.045° (ss, 85 C) | +5.950° (ff, −40 C) |
+| zout | each corner's own point | 3 | at most 20 Ω, zout | 7.02 Ω (ff) | 13.91 Ω (ss) |
+| supply_current | each corner's own point | 3 | at most 100 µA, supply_current | 29.33 µA (ss, 3.0 V) | 38.51 µA (ff, 3.6 V) |
+| supply_current_vdd | tt, 3.0, 3.3 and 3.6 V | 3 | at most 100 µA, supply_current | 29.76 µA (3.0 V) | 37.63 µA (3.6 V) |
+| delay | each corner's own point | 3 | skew at most 22 ps, delay_skew, and the delays and their difference printed | skew 1.20 ps (ff) | skew 1.23 ps (tt) |
+
+The delays of the P and N chains run from 506.48 and 507.68 ps at ff to 796.98 and 798.20 ps at ss. The difference of the two is the layout's skew without mismatch, so it is printed only. The row delay_mismatch judges the 3 sigma of 40 Monte Carlo samples, which the datasheet does not run. The supply current row is set at 3.3 V, and the datasheet also holds its limit at the corners' own supplies. In CACE's summary, the typical value is the median over all runs of a parameter, not the value at the typical conditions.
+
+The grid is 64 runs, 9 of them transients of the whole block. `make datasheet` with 8 jobs took 64 s on 8 cores, with 402 s of processor time, and CACE itself reported 60 s. From the times of each run's netlist and data file, a delay transient took 13 to 27 s and a power transient of three periods 48 to 58 s, with the other runs beside them.
+
+### CI point
+
+CI runs one parameter at one condition. `tests/test_cace.py` runs f0_typical through `scripts/cace.sh` and signoff's ac bench at tt with `signoff sim signoff/wien_bridge.toml ac --corner tt`, and the two must agree within 0.01 %. This is the second simulation of a kind of figure that signoff does not judge on a CACE run. On 20 December 2026 CACE gave 470.4026 kHz and signoff's values.csv 470.401 kHz, 3.4e-6 apart. The test took 22 s. That difference is the interpolation. The testbench finds the crossing with `meas`, straight between two points in frequency, and the ac bench goes straight in log frequency. With 400 points a decade the two differ by at most a step squared over 8, about 4e-6. The f0 parameter also agrees with the same signoff run at −40 and 85 C (474.759 against 474.758 kHz and 465.369 against 465.367 kHz), so the temperature condition reaches the deck. Another test copies the project with the schematic's netlist in place of the extracted core and checks that the testbench stops with its message.
+
+### Not covered
+
+The datasheet runs no Monte Carlo, so the mismatch rows stay with signoff. It has no sweep fit, residual or trim figure, which the sweep and trim benches give, and no Verilog-A figure. Its temperatures and supplies are the grid above, and the whole-block transients run only at each corner's own point and at tt against VDD.
