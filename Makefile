@@ -50,7 +50,6 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	$(SIGNOFF) extract signoff/wien_bridge.toml $*
 
 # The Verilog-A model, from the extracted core and the committed lag table
-
 $(MODEL).va: build/extracted/wien_core.spice benches/drive_lag.toml cavlet/veriloga.py cavlet/bridge_model.py \
 		cavlet/sensor_phase.py cavlet/spice.py $(VENV)/installed
 	$(PYTHON) -m cavlet.veriloga build/extracted/wien_core.spice benches/drive_lag.toml $@

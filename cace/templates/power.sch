@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Average supply current of the extracted wien_bridge over one whole drive period after one
-settling period, with the stimulus of benches/block_stimulus.sp and the measurement of benches/power.sp.
+T {Average supply current of the extracted wien_bridge over the third drive period, with the
+second as a check of settling, from the stimulus of benches/block_stimulus.sp and the windows of benches/power.sp.
 The supply is the corner's own unless the parameter sets the condition vdd.} -420 -300 0 0 0.3 0.3 {}
 C {wien_bridge.sym} 0 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} -140 -20 0 0 {name=p1 lab=ckp}
