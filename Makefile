@@ -8,16 +8,18 @@ export PYTHONPATH := $(CURDIR)
 CELLS := rppd_array cmim_array wien_core driver_pair wien_bridge trim_rom
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-GENERATORS := scripts/build_layout.py $(filter-out cavlet/veriloga.py cavlet/cace_results.py,$(wildcard cavlet/*.py cavlet/rom/*.py)) cavlet/rom/contents.txt
+VIEWS := cavlet/veriloga.py cavlet/cace_results.py cavlet/datasheet.py cavlet/lef.py
+GENERATORS := scripts/build_layout.py $(filter-out $(VIEWS),$(wildcard cavlet/*.py cavlet/rom/*.py)) cavlet/rom/contents.txt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL := build/veriloga/wien_bridge
+DATASHEET := build/datasheet/wien_bridge.md
 
-.PHONY: all build layouts test check-rings check-arrays pending plot trim-breakdown datasheet
+.PHONY: all build layouts test check-rings check-arrays pending plot trim-breakdown datasheet datasheet-page
 
 all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
 
-build: layouts $(MODEL).osdi build/lef/wien_bridge.lef
+build: layouts $(MODEL).osdi build/lef/wien_bridge.lef $(DATASHEET)
 
 # Layouts and netlists only. The faults that break a layout build this, because
 # signoff extract refuses a cell that fails LVS, and the model needs it.
@@ -67,16 +69,40 @@ build/lef/wien_bridge.lef: build/gds/wien_bridge.gds scripts/write_lef.tcl
 	cd build/lef/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		$(CURDIR)/scripts/write_lef.tcl </dev/null >magic.log 2>&1 || { cat magic.log >&2; exit 1; }
 
-# The CACE datasheet over its whole grid of corners, temperatures and supplies, into
-# doc/datasheet/cace. The tables are stored even when a figure fails, so that the
-# failure is committed with the run, and the target then fails with CACE's status.
+# The datasheet page, rendered from the committed results alone. make build renders
+# it into build/datasheet, where [[rebuilt]] holds the committed page and plots to it.
+DATASHEET_SOURCES := $(wildcard cavlet/*.py cavlet/rom/*.py cavlet/templates/*.j2) \
+	$(wildcard doc/datasheet/cace/*.csv doc/datasheet/signoff/*.csv signoff/*.toml) signoff/pending \
+	views/lef/wien_bridge.lef xschem/wien_bridge.sym xschem/trim_rom.sym cavlet/rom/contents.txt \
+	benches/sweep_curvature.toml benches/drive_lag.toml benches/read.sp
+
+$(DATASHEET): $(DATASHEET_SOURCES) $(VENV)/installed
+	$(PYTHON) -m cavlet.datasheet render build/datasheet
+
+datasheet-page: $(VENV)/installed
+	$(PYTHON) -m cavlet.datasheet render doc/datasheet
+
+# The whole datasheet again: the CACE grid over corners, temperature and supply, the
+# specification rows of both configurations, and the ROM's address timing, each stored
+# in doc/datasheet with the run that made it, and then the page. The results are
+# stored even when a figure fails, so that the failure is committed with its run, and
+# the target then fails.
 JOBS ?= $(shell nproc)
 
 EXTRACTED := $(addprefix build/extracted/,wien_core.spice driver_pair.spice wien_bridge.spice)
 
 datasheet: build $(EXTRACTED) $(VENV)/installed
-	status=0; scripts/cace.sh -j $(JOBS) --max-runs 3 || status=$$?; \
+	status=0; version="$$($(SIGNOFF) --version)"; \
+	scripts/cace.sh -j $(JOBS) --max-runs 3 || status=$$?; \
 	$(PYTHON) -m cavlet.cace_results cace/wien_bridge.yaml build/cace/runs doc/datasheet/cace || status=1; \
+	for config in wien_bridge trim_rom; do \
+	$(SIGNOFF) run signoff/$$config.toml --only spec || status=1; \
+	$(PYTHON) -m cavlet.datasheet store-values build/signoff/$$config "signoff run signoff/$$config.toml --only spec" "$$version" \
+		doc/datasheet/signoff/$$config.csv || status=1; done; \
+	$(SIGNOFF) sim signoff/trim_rom.toml address_timing || status=1; \
+	$(PYTHON) -m cavlet.datasheet store-timing build/signoff/trim_rom.sim.address_timing "signoff sim signoff/trim_rom.toml address_timing" \
+		"$$version" doc/datasheet/signoff/trim_rom_address_timing.csv || status=1; \
+	$(PYTHON) -m cavlet.datasheet render doc/datasheet || status=1; \
 	exit $$status
 
 # The phase plot of doc/bridge_model.md, from a fresh sweep at every corner

@@ -17,10 +17,12 @@ environment in `.venv`.
 | `make` | builds every layout and netlist into `build/`, then runs `signoff run signoff/wien_bridge.toml` |
 | `make test` | builds, runs pytest, runs `signoff run` once on every configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets are `make build` (layouts, netlists, the Verilog-A model and the LEF), `make check-rings`
+Other targets are `make build` (layouts, netlists, the Verilog-A model, the LEF and the datasheet page in `build/datasheet`), `make check-rings`
 (the guard-ring check on the built rppd array), `make plot` (the sweep at
 every corner and the phase plot of the design notes) and `make datasheet` (the
-CACE datasheet over its whole grid, on all cores unless `JOBS` says otherwise). `make check-arrays` checks
+CACE datasheet over its whole grid, on all cores unless `JOBS` says otherwise, the
+specification rows of both blocks and the ROM's address timing, and then the
+datasheet page). `make check-arrays` checks
 the centroids and dummies of both built arrays. The cells built so far are
 the resistor array rppd_array, the capacitor array cmim_array, the bridge core
 wien_core, the bridge drivers driver_pair and the whole block wien_bridge, which
@@ -53,6 +55,21 @@ bench reads all 16 words on the extracted netlist and the leak bench measures
 the standby current with the clock stopped low and high. The design notes are
 in `doc/`.
 
+## Datasheet
+
+The datasheet of the sensor bridge and the trim ROM is
+[`doc/datasheet/wien_bridge.md`](doc/datasheet/wien_bridge.md). It gives the pins,
+the specification at every corner with its margins, the CACE figures over
+temperature and supply with plots, the trim words and the ROM's timing, energy
+and leakage, and it names the run behind each table. It is rendered from the
+committed results in `doc/datasheet/cace` and `doc/datasheet/signoff`, and CI
+renders it again and holds the committed page and plots equal to the new ones.
+
+| command | what it does |
+|---|---|
+| `make datasheet-page` | renders the page and its plots again from the committed results, in seconds |
+| `make datasheet` | runs the CACE grid, the specification rows of both blocks and the ROM's address timing again, stores their results with the name of each run, and renders the page |
+
 ## Tools
 
 The project needs these tools on the machine, as the `chip` machines have them:
@@ -72,12 +89,12 @@ yet built.
 
 | folder | contents |
 |---|---|
-| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, the logic rows, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study, the trim words, the writer of the Verilog-A model and the reader of CACE runs; `cavlet/rom/` holds the ROM's cells, one module each, and its contents file |
+| `cavlet/` | the library: technology, PCell placement, the primitives and their test cases, structures, the logic rows, arrays, checks, the bridge model, the temperature fit, the sensor phase, the Monte Carlo headers, the trim study, the trim words, the writer of the Verilog-A model, the reader of CACE runs and the datasheet renderer with its templates in `cavlet/templates`; `cavlet/rom/` holds the ROM's cells, one module each, and its contents file |
 | `scripts/` | the layout build entry for KLayout, the writer of the primitive cases, the xschem netlister, the sweep plot, the writer of the trim words, the writer of the ROM array's netlist, the LEF writer and the CACE launcher |
 | `xschem/` | schematics and symbols |
 | `benches/` | testbenches and command benches, with the curvature, drive lag and trim coefficients that they store from named runs |
 | `views/` | hand-over views of wien_bridge, the LEF abstract written by Magic (`scripts/write_lef.tcl`) and the Verilog-A model written by `cavlet/veriloga.py` |
 | `cace/` | the CACE datasheet of wien_bridge, its xschem testbenches in `cace/templates` and the include of each corner |
 | `signoff/` | configurations, the locked limits files, the pending list |
-| `doc/` | design notes, the design review table and, in `doc/datasheet/cace`, the result tables of the last CACE run |
+| `doc/` | design notes, the design review table and, in `doc/datasheet`, the datasheet with the result tables it is rendered from |
 | `tests/` | pytest files, the primitive cases (`cases/`, netlists committed and GDS written by pytest), fixtures and planted faults |

@@ -428,7 +428,7 @@ The model is characterised at tt only. It has no mismatch, no noise and no suppl
 
 ## CACE datasheet
 
-The block's datasheet for CACE is `cace/wien_bridge.yaml`, in the datasheet format 5.2 of CACE 2.13.0 with the PDK ihp-sg13g2. It lists the pins, one default condition and seven parameters, and each parameter names an xschem testbench in `cace/templates` that CACE netlists and runs with ngspice. `scripts/cace.sh` starts CACE from the project's root with the settings below, and `make datasheet` runs the whole grid through it and writes the result tables into `doc/datasheet/cace`. The rendered datasheet that a user reads first is built from those tables in a later issue.
+The block's datasheet for CACE is `cace/wien_bridge.yaml`, in the datasheet format 5.2 of CACE 2.13.0 with the PDK ihp-sg13g2. It lists the pins, one default condition and seven parameters, and each parameter names an xschem testbench in `cace/templates` that CACE netlists and runs with ngspice. `scripts/cace.sh` starts CACE from the project's root with the settings below, and `make datasheet` runs the whole grid through it and writes the result tables into `doc/datasheet/cace`. The datasheet page that a user reads first is rendered from those tables, as section "Datasheet page" below describes.
 
 ### Testbenches
 
@@ -469,4 +469,44 @@ CI runs one parameter at one condition. `tests/test_cace.py` runs f0_typical thr
 
 ### Not covered
 
-The datasheet runs no Monte Carlo, so the mismatch rows stay with signoff. It has no sweep fit, residual or trim figure, which the sweep and trim benches give, and no Verilog-A figure. Its temperatures and supplies are the grid above, and the whole-block transients run only at each corner's own point and at tt against VDD.
+The CACE datasheet runs no Monte Carlo, so the mismatch rows stay with signoff. It computes no sweep fit, residual or trim figure, which the sweep and trim benches give, and no Verilog-A figure. The datasheet page fits the phase table itself. Its temperatures and supplies are the grid above, and the whole-block transients run only at each corner's own point and at tt against VDD.
+
+## Datasheet page
+
+The datasheet that a user reads first is doc/datasheet/wien_bridge.md, with its three plots beside it. It covers wien_bridge and trim_rom. `python -m cavlet.datasheet render FOLDER` writes it with the jinja2 templates in cavlet/templates and draws the plots with matplotlib, in about 4 s. It reads only committed files.
+
+| source | what the page takes from it |
+|---|---|
+| doc/datasheet/cace | f0, phase, output impedance, supply current and delays over corners, temperature and supply |
+| doc/datasheet/signoff/wien_bridge.csv and trim_rom.csv | every specification row at every corner, as signoff's values.csv of a named run |
+| doc/datasheet/signoff/trim_rom_address_timing.csv | the ROM's setup and hold times at each corner |
+| signoff/NAME.toml and the limits files | corners, limits, stretch flags and the definition of each row |
+| signoff/pending | the reason of each pending row, and the list of open items |
+| views/lef/wien_bridge.lef and the two symbols | pins, directions and pin layers |
+| cavlet/rom/contents.txt | the trim words, decoded as the ROM's reader decodes them |
+| benches/sweep_curvature.toml, benches/drive_lag.toml, benches/read.sp | the fixed curvature, the drive lag table and the stated hold time |
+
+`make build` renders the page into build/datasheet, and four [[rebuilt]] entries in signoff/wien_bridge.toml hold the committed page and plots equal to the ones just rendered. A change to any source above therefore needs `make datasheet-page` and a commit of the new page. The PNGs carry the generator in their text chunks and no date, and pyproject.toml pins matplotlib and Pillow, which write them, so that a rebuilt plot is equal byte for byte.
+
+`make datasheet` makes every result again. It runs the CACE grid, then `signoff run CONFIG --only spec` on signoff/wien_bridge.toml and signoff/trim_rom.toml and `signoff sim signoff/trim_rom.toml address_timing`. It stores each run's figures in doc/datasheet/signoff after a first line that names the command, signoff's version and the date, and then it renders the page.
+
+### Specification table
+
+Each cell gives a row's values at one corner, as one number or as the range of the values that the row's bench printed there. The margin is the least distance of any value from the row's limits, so for a row with a maximum only it is taken from the greatest value, as signoff judges it. For delay_mismatch that is mean + 3σ, 12.32 ps, and the margin is 9.68 ps, while mean − 3σ is −14.41 ps, so the difference read as a magnitude would leave 7.59 ps. A row whose worst value lies outside its limits is shown as failing, or as missed for a stretch row. A row that signoff/pending names by its block and row name is also marked pending, and its reason follows the row's definition.
+
+### Phase fit against the sweep bench
+
+The page fits the CACE phase table with the same code as the sweep bench (cavlet/temperature_fit.py) and the stored curvature. The CACE testbench and the sweep bench are separate simulations of the extracted core, so the fit is held against the sweep rows of the stored signoff run (`signoff run signoff/wien_bridge.toml --only spec`, 20 December 2026).
+
+| corner | slope from CACE (mdeg/K) | sensitivity row (mdeg/K) | first-order residual from CACE (K) | residual row (K) | corrected residual from CACE (K) | residual_corrected row (K) |
+|---|---|---|---|---|---|---|
+| tt | −6.3236 | 6.3236 | 5.9736 | 5.9736 | 0.0275 | 0.0275 |
+| ss | −6.3576 | 6.3576 | 5.9490 | 5.949 | 0.0346 | 0.0346 |
+| ff | −6.2975 | 6.2975 | 6.0033 | 6.0033 | 0.0325 | 0.0325 |
+
+The sensitivity row is the slope's magnitude. tests/test_datasheet.py holds the three pairs within 1 % and 0.002 K at every corner, and it also holds one cell of the rendered specification table and the trim error of the page to the stored run's figures.
+
+### Not covered
+
+The ROM has no LEF abstract, so the page gives its pin directions but no layers. The page states what else it leaves out in its own section "Not covered".
+
