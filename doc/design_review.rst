@@ -637,7 +637,7 @@ These findings come from "Design review of the architecture", section
        ``scripts/cace.sh`` makes the symbols primitives so that xschem
        writes no schematic beside it. A first trial run without that gave
        495.92 kHz. The grid is 64 runs, 9 of them whole-block transients,
-       in 64 s on 8 cores (``make datasheet``, 20 December 2026).
+       in 64 s on 8 cores (the first ``make datasheet``, 20 December 2026).
        ``tests/test_cace.py`` gave 470.4026 kHz from CACE against
        470.401 kHz from ``signoff sim signoff/wien_bridge.toml ac --corner
        tt``, 3.4e-6 apart ("Sensor bridge block", section CACE datasheet).
