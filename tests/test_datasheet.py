@@ -113,8 +113,6 @@ def line_of(row, *values):
     "benches/drive_lag.toml",
     "benches/read.sp",
 ])
-
-
 def test_missing_source_fails_naming_the_file(project, name):
     (project / name).unlink()
     with pytest.raises(DatasheetError, match=re.escape(str(project / name))):
@@ -147,8 +145,6 @@ def test_missing_source_fails_naming_the_file(project, name):
      "supply_current.csv: the first line names no CACE run"),
     ("doc/datasheet/cace/delay.csv", "#", OTHER_RUN, "come from different runs: RUN_2000-01-01_00-00-00, RUN_"),
 ])
-
-
 def test_garbled_source_fails_with_its_problem(project, name, start, new, problem):
     line = edit(project / name, start, new)
     with pytest.raises(DatasheetError) as error:
@@ -166,8 +162,6 @@ def test_first_line_naming_no_run_names_its_file(project):
     ("phase", "corner,temperature,phase"),
     ("delay", "corner,delay_p,delay_n,mismatch,skew"),
 ])
-
-
 def test_cace_table_with_a_wrong_heading_fails(project, name, heading):
     edit(project / f"doc/datasheet/cace/{name}.csv", "corner,", heading)
     with pytest.raises(DatasheetError, match=f"{name}.csv"):
@@ -206,8 +200,6 @@ def test_value_at_a_corner_the_block_does_not_have_fails(project):
     (BOTH, math.nextafter(-5.0, -math.inf), 0.2),
     (BOTH, math.nextafter(5.0, math.inf), 0.2),
 ])
-
-
 def test_value_just_past_the_limit_fails(row, value, inside, stretch, status):
     row = dataclasses.replace(row, stretch=stretch)
     line = line_of(row, ("tt", value), ("ss", inside))
@@ -228,8 +220,6 @@ def test_value_at_the_limit_is_met(row, value):
     (BOTH, -3.0, 4.0, "1"),
     (BOTH, 3.0, -4.0, "1"),
 ])
-
-
 @pytest.mark.parametrize("worse_at, inside_at", [("tt", "ss"), ("ss", "tt")])
 @pytest.mark.parametrize("worse_first", [True, False])
 def test_worst_value_is_the_one_with_least_margin(row, inside, worse, margin, worse_at, inside_at, worse_first):
@@ -371,8 +361,6 @@ def test_stored_timing_names_the_run_and_reads_back(tmp_path):
     ("", "holds no table of values"),
     ("row,where,value,unit,netlist\n", "holds no table of values"),
 ])
-
-
 def test_run_without_values_is_not_stored(tmp_path, text, problem):
     run, output = tmp_path / "run", tmp_path / "stored.csv"
     if text is not None:
@@ -388,8 +376,6 @@ def test_run_without_values_is_not_stored(tmp_path, text, problem):
     ("hold_ns = 0.38\n", "does not print setup_ns and hold_ns once each"),
     ("setup_ns = 1.05\nhold_ns = 0.38\nsetup_ns = 1.1\n", "does not print setup_ns and hold_ns once each"),
 ])
-
-
 def test_run_without_one_timing_each_is_not_stored(tmp_path, text, problem):
     run, output = tmp_path / "run", tmp_path / "stored.csv"
     if text is not None:
@@ -410,8 +396,6 @@ def test_run_without_one_timing_each_is_not_stored(tmp_path, text, problem):
     (-1.5060662119283637e-05, 4, "−1.506e−5"),
     (0.49448, 3, "0.494"),
 ])
-
-
 def test_significant(value, digits, text):
     assert datasheet.significant(value, digits) == text
 
@@ -423,7 +407,5 @@ def test_significant(value, digits, text):
     (-5.0, 5.0, "−5 to 5"),
     (None, 100000.0, "≤ 1e5"),
 ])
-
-
 def test_limit_text(minimum, maximum, text):
     assert datasheet.limit_text(Row("row", "", "", minimum, maximum, False)) == text
