@@ -85,8 +85,15 @@ def build(layout):
         _, bottom, _, top = moved(strap, dx, dy)
         box(cell, metal, inner[0], bottom, driver_box.left + dx + WIRE, top)
         box(cell, metal, driver_box.right + dx - WIRE, bottom, inner[2], top)
-        pin(cell, metal, name, outer[0], bottom, inner[0], top)
-        pin(cell, metal, name, inner[2], bottom, outer[2], top)
+
+    # supply pins on the axis at the bottom edge, joined straight up to the driver straps
+    # With a pin at each side edge, a supply fed from one of them, as the extraction's single
+    # port is, reached the far chain through the ring and made it 1.2 ps slower.
+    for name, metal, strap in (("VDD", "Metal2", vdd_strap), ("VSS", "Metal3", vss_strap)):
+        _, bottom, _, top = moved(strap, dx, dy)
+        half = (top - bottom) / 2
+        box(cell, metal, axis - half, inner[1], axis + half, bottom + WIRE)
+        pin(cell, metal, name, axis - half, outer[1], axis + half, inner[1])
 
     # VSS of the capacitor array: its tail at each lower corner, mirrored about the axis
     _, tail = single(core_pins, "VSS")

@@ -62,7 +62,7 @@ def test_ports_and_probes_are_labelled_in_the_top_cell(built):
 
 @pytest.mark.parametrize("name, edges", [
     ("CKP", {"left"}), ("CKN", {"right"}), ("OUTP", {"bottom"}), ("OUTN", {"bottom"}),
-    ("VDD", {"left", "right"}), ("VSS", {"left", "right"}),
+    ("VDD", {"bottom"}), ("VSS", {"bottom"}),
 ])
 def test_pins_sit_on_their_edges(built, name, edges):
     layout, top, _ = built

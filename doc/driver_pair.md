@@ -81,4 +81,4 @@ The step matters for the delay bench. With the 1 ns step the DP crossing of mid-
 
 ## Open points
 
-Wire resistance adds about 2 Ω at every corner. Half of it is in the supply straps between the chains and the pins on the axis. In the whole block each chain draws its supply from the ring at the block's edge on its own side instead ("Sensor bridge block", section Placement), but the zout bench still judges driver_pair alone with its pins on the axis. The delay of the chains, their mismatch and the drive lag are measured on the whole block ("Sensor bridge block", sections Driver delay and Drive lag).
+Wire resistance adds about 2 Ω at every corner. Half of it is in the supply straps between the chains and the pins on the axis. The whole block takes its supply on the axis too, from pins on the bottom of its ring ("Sensor bridge block", section Placement), but the zout bench still judges driver_pair alone with its pins on the axis. The delay of the chains, their mismatch and the drive lag are measured on the whole block ("Sensor bridge block", sections Driver delay and Drive lag).

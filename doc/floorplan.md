@@ -49,7 +49,7 @@ The DP and DN pins of wien_core sit 33 µm either side of the axis, 4 µm below 
 | CKP | left |
 | CKN | right |
 | OUTP, OUTN | bottom, where they leave the resistor array |
-| VDD, VSS | supply ring, on two edges |
+| VDD, VSS | supply ring, bottom edge on the axis |
 
 ## Drawn block
 
