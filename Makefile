@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL := build/veriloga/wien_bridge
 DATASHEET := build/datasheet/wien_bridge.md
 
-.PHONY: all build layouts test check-rings check-arrays pending plot trim-breakdown datasheet datasheet-page
+.PHONY: all build layouts test check-rings check-arrays check-mirror pending plot trim-breakdown datasheet datasheet-page
 
 all: build $(VENV)/installed
 	$(SIGNOFF) run signoff/wien_bridge.toml
@@ -134,6 +134,10 @@ check-rings: build/gds/rppd_array.gds $(VENV)/installed
 check-arrays: build/gds/rppd_array.gds build/gds/cmim_array.gds $(VENV)/installed
 	status=0; for cell in rppd_array cmim_array; do \
 	$(PYTHON) -m cavlet.checks.centroid build/gds/$$cell.gds $$cell || status=1; done; exit $$status
+
+# The drawn block against its mirror image about its vertical axis
+check-mirror: build/gds/wien_bridge.gds $(VENV)/installed
+	$(PYTHON) -m cavlet.checks.mirror build/gds/wien_bridge.gds
 
 # Every configuration is signed off once, and all of them run even when one fails.
 test: build $(VENV)/installed

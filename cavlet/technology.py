@@ -11,6 +11,9 @@ KIT = "ihp-sg13g2"
 # The settings file that the kit's PCell forms compute their sizes and values from
 PCELL_SETTINGS = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
+# The kit's layer table for KLayout, which names every layer that its PCells draw
+LAYER_TABLE = "libs.tech/klayout/tech/sg13g2.lyp"
+
 # GDS layer and datatype
 LAYERS = {
     "Activ": (1, 0),
@@ -122,6 +125,19 @@ def kit_folder(kit=KIT):
     if not folder.is_dir():
         raise KitError(f"there is no process kit {kit} under PDK_ROOT ({root}); cavlet draws for {KIT}")
     return folder
+
+
+def kit_layer_names(kit=KIT):
+    """Every layer that the kit's KLayout layer table names, as {(layer, datatype): name}."""
+    path = kit_folder(kit) / LAYER_TABLE
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the kit's layer table ({error.strerror})") from None
+    pairs = re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>", text)
+    if not pairs:
+        raise KitError(f"{path}: no layer found in the kit's layer table")
+    return {(int(layer), int(datatype)): name for name, layer, datatype in pairs}
 
 
 @functools.cache

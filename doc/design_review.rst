@@ -27,7 +27,9 @@ trim words in the ROM's contents file, and the trim ROM trim_rom with its
 read and leak benches, its signoff configuration and the planted faults
 flipped_via_lvs, flipped_via_read, address_latch_open and no_keeper, and
 the Verilog-A model of the block with its va and va_ac benches and the planted
-fault va_no_lag. The LEF and the CACE runs are not built yet. The floorplan of the whole block
+fault va_no_lag, the LEF abstract, the CACE datasheet and the rendered
+datasheet of both blocks, and the mirror check of the block run by ``make
+check-mirror`` with the planted fault vdd_strap_right_open. The floorplan of the whole block
 is in the design notes "Floorplan of the sensor bridge", the block itself in
 "Sensor bridge block", the model and sweep in "Bridge model and temperature
 sweep", and the trim study in "Monte Carlo temperature study and trim".
@@ -641,3 +643,27 @@ These findings come from "Design review of the architecture", section
        ``tests/test_cace.py`` gave 470.4026 kHz from CACE against
        470.401 kHz from ``signoff sim signoff/wien_bridge.toml ac --corner
        tt``, 3.4e-6 apart ("Sensor bridge block", section CACE datasheet).
+
+Probes of the landed block
+--------------------------
+
+A probe changes the landed design in a copy and runs the sign-off on it, to
+find a fault that no check sees. Each case here now has a check of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Check that covers it
+     - Status
+   * - The right-hand VDD strap from the driver pair to the ring was left
+       out, so the right chain drew its supply along the pair's own strap
+       from the left. The block still passed DRC and LVS, since the strap
+       joins the ring on the left as well.
+     - The mirror check ``make check-mirror`` (``cavlet/checks/mirror.py``)
+       and the planted fault vdd_strap_right_open, whose patch leaves the
+       strap out.
+     - Covered. The drawn block passes the check with only the listed
+       output drops, and the fault fails it on Metal2 ("Sensor bridge
+       block", section Symmetry).

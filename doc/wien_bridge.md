@@ -11,12 +11,12 @@ The block follows "Floorplan of the sensor bridge". wien_core sits at the origin
 | DP, DN | each driver output climbs from its Metal2 strap to Metal4 and rises 32.05 µm straight to the core's input pin |
 | CKP, CKN | the driver inputs climb to Metal4 where they leave driver_pair and cross the ring to the side edges |
 | OUTP, OUTN | the core's Metal4 outputs drop across the driver straps and the ring to the bottom edge |
-| VDD | the driver pair's Metal2 strap runs out to the ring at both sides |
-| VSS | the driver pair's Metal3 strap runs out to the ring at both sides, and a Metal3 tab joins each lower corner of the capacitor array to the ring |
+| VDD | the driver pair's Metal2 strap runs out to the ring at both sides, and a Metal2 tab on the axis joins it to the bottom of the ring, where the pin sits |
+| VSS | the driver pair's Metal3 strap runs out to the ring at both sides, and a Metal3 tab on the axis joins it to the bottom of the ring, where the pin sits. Another Metal3 tab joins each lower corner of the capacitor array to the ring |
 
 The build prints the length of both driver wires, first the Metal4 riser from the driver output to the core's input pin and then the whole path to the resistor array, and it stops when DP and DN differ by more than one database unit in either. The risers are mirror images, since the drivers and the core's input pins sit 33 µm either side of the axis at the same height. By hand, each riser runs from the middle of the driver's output strap at y = −70.35 µm to the middle of the core's pin at −38.30 µm, which is the 32.05 µm that the build prints. The rest of each path is the core's channel wire of 57.05 µm on each side ("Bridge core", section Placement), so the build prints 89.10 µm from each driver output to the resistor array.
 
-The ring is 5 µm wide and lies 2 µm outside everything else. VDD is on Metal2 and VSS on Metal3 directly above it, so the two rings take the width of one. Its pins sit on the left and right edges at the height of the driver straps, so each chain draws its supply from the pin on its own side over the same path. The only wires of the top cell that are not mirror images about the axis are the output drops, because the resistor array puts OUTN at 120.23 µm and OUTP at 128.93 µm.
+The ring is 5 µm wide and lies 2 µm outside everything else. VDD is on Metal2 and VSS on Metal3 directly above it, so the two rings take the width of one. Its pins sit on the bottom edge on the axis, each as wide as its driver strap is high, and a tab of the pin's metal runs straight up from the ring to the strap. So both chains draw their supply over mirror images of one path, whichever pins the level above connects. The only wires of the top cell that are not mirror images about the axis are the output drops, because the resistor array puts OUTN at 120.23 µm and OUTP at 128.93 µm.
 
 ## Ports
 
@@ -26,10 +26,24 @@ The ring is 5 µm wide and lies 2 µm outside everything else. VDD is on Metal2 
 | CKN | input | Metal4 | right edge |
 | OUTP | output | Metal4 | bottom edge |
 | OUTN | output | Metal4 | bottom edge |
-| VDD | supply | Metal2 | ring, left and right edges |
-| VSS | ground | Metal3 | ring, left and right edges |
+| VDD | supply | Metal2 | ring, bottom edge on the axis |
+| VSS | ground | Metal3 | ring, bottom edge on the axis |
 
 The top cell also labels DP, DN, XP and XN on Metal4, so that benches can probe them on the extracted block and under a layout fault. They are not ports.
+
+## Symmetry
+
+The two halves of the block are meant to be mirror images about its vertical axis, x = 110.08 µm, so that the chains match in delay and draw their supply over equal paths. `make check-mirror` runs `cavlet/checks/mirror.py` on the built GDS. It takes the shapes that the top cell draws together with the flattened driver pair, merges them on each layer, reflects them about the axis and reports every piece of the difference by layer, size and place. Labels are compared by place alone, because CKP and CKN, DP and DN, and XP and XN are mirror images that differ only in their names. The bounding boxes of the placed cells (wien_core, driver_pair and the two arrays) must form a mirrored set as well. The arrays' inner wiring follows their common-centroid patterns, which `make check-arrays` holds, so the mirror check leaves it out. A layer that neither our layer table nor the kit's names stops the check, as do a missing or unreadable GDS and a missing label of a listed exception.
+
+| listed exception | layers | reason |
+|---|---|---|
+| output drops, the top-cell shapes that hold the OUTP and OUTN labels, and their mirror places | Metal4, Metal4.pin, Metal4.label | the resistor array puts OUTN at 120.23 µm and OUTP at 128.93 µm, both right of the axis, so their drops to the bottom edge have no mirror images |
+
+Only the shapes that hold the two labels are excused, each as drawn, so a wire that joins a drop is still compared, and the mirror places of the drops must stay empty. On the drawn block the check passes with this one exception, in under a second.
+
+The planted fault vdd_strap_right_open leaves out the right-hand VDD strap between the driver pair and the ring. That is the case of a probe of the landed block, in which the right chain drew its supply along the pair's own strap and the block still passed DRC and LVS. The check then reports two 2 µm × 8.55 µm pieces of Metal2, the left strap's gap to the ring and the empty place across the axis.
+
+The skew of 1.2 ps between the chains did not come from an asymmetry of the drawn shapes. It came from the supply feed through the ring, as section "Driver delay", Results, shows with the runs that traced it, and the supply pins now sit on the axis.
 
 ## LEF abstract
 
@@ -44,8 +58,8 @@ signoff's lef check holds the abstract against the layout, with each pin on its 
 | CKN | INPUT | SIGNAL | Metal4 | 1.00 µm × 3.40 µm on the right edge at y = −70.35 µm |
 | OUTP | OUTPUT | SIGNAL | Metal4 | 1.00 µm × 1.00 µm on the bottom edge at x = 128.93 µm |
 | OUTN | OUTPUT | SIGNAL | Metal4 | 1.00 µm × 1.00 µm on the bottom edge at x = 120.23 µm |
-| VDD | INOUT | POWER | Metal2 | 5.00 µm × 8.55 µm on the ring, one on the left edge and one on the right |
-| VSS | INOUT | GROUND | Metal3 | 5.00 µm × 6.00 µm on the ring, one on the left edge and one on the right |
+| VDD | INOUT | POWER | Metal2 | 8.55 µm × 5.00 µm on the ring at the bottom edge, centred on the axis at x = 110.08 µm |
+| VSS | INOUT | GROUND | Metal3 | 6.00 µm × 5.00 µm on the ring at the bottom edge, centred on the axis at x = 110.08 µm |
 
 Magic also gives CKP and CKN an ANTENNAGATEAREA of 2.145 µm², which is the gate area of the first inverter of each chain. Under OBS, Metal2 and Metal3 cover the whole cell, and Metal4 covers it up to y = 153.56 µm less a 1 µm frame along the side and bottom edges, where its pins sit. Each pin is cut out of its metal's obstruction with 0.21 µm of space around it. GatPoly and Metal1 cover the drivers and the resistor array, and Metal5, TopMetal1 and TopMetal2 cover the capacitor array.
 
@@ -208,7 +222,23 @@ These figures come from `signoff sim -j 4 signoff/wien_bridge.toml delay` on 19 
 
 delay_mismatch reports mean + 3 sigma, 12.31 ps, as its worst value. signoff fails a value that meets a lone maximum only by its sign, so the lower end counts by its magnitude, and that end is the larger, 14.41 ps, which is 35 % below the limit. The skew is at most 1.24 ps, 94 % below it. `signoff run signoff/wien_bridge.toml --only spec -v` on the same commit gave 12.313 ps for delay_mismatch, with a lower end of −14.412 ps, and 1.233 ps for delay_skew at tt, which agree with the table within 0.003 ps.
 
-The schematic is symmetric and gives a mismatch of 0.0014 ps or less, so the 1.2 ps of the extracted block comes from the layout. There the N chain is slower on both edges, by 0.94 ps on the rise and 1.53 ps on the fall at tt. We have not traced which part of the layout sets this. The schematic is also 95 ps slower at tt. Its models carry pre_layout = 1, which adds overlap capacitance (section Supply current, Results), and the extracted block with pre_layout set to 1 on every device gives 812.4 ps (by hand, not committed). Against that, the extracted wiring and drawn junctions add about 90 ps.
+The schematic is symmetric and gives a mismatch of 0.0014 ps or less, so the 1.2 ps of the extracted block comes from the layout. There the N chain is slower on both edges, by 0.94 ps on the rise and 1.53 ps on the fall at tt. The schematic is also 95 ps slower at tt. Its models carry pre_layout = 1, which adds overlap capacitance (section Supply current, Results), and the extracted block with pre_layout set to 1 on every device gives 812.4 ps (by hand, not committed). Against that, the extracted wiring and drawn junctions add about 90 ps.
+
+The skew came from the supply feed. The extracted block has one port for each net, at one of its labels, and while the ring had a pin at each side edge, that port sat on the left pins. The N chain therefore drew its supply through the ring across the block. From the ports to the rail terminals of its last stage the wiring came to 1.51 Ω on VDD and 1.62 Ω on VSS, against 0.91 Ω and 1.06 Ω for the P chain, and each earlier stage differed by 0.57 to 0.70 Ω. The devices of both chains are the same, and DP and DN carry the same wire resistance to the resistor array (37.33 Ω) and the same wiring capacitance within 0.2 fF of 200 fF. We changed copies of the extracted netlist in the tt deck by hand (not committed). signoff's reduction of the wire network merges the right pins' nodes away, so the last two rows ran on an extraction whose reduction kept them. That came from a scratch wrapper around signoff's own code, which is not part of the project, and it gave −1.227 ps unchanged.
+
+| change | mismatch_ps at tt |
+|---|---|
+| none | −1.235 |
+| every wire resistor of VDD and VSS shorted | −0.005 |
+| every wire resistor of VDD shorted | −0.584 |
+| every wire resistor of VSS shorted | −0.650 |
+| every wire resistor of the signal nets shorted | −1.204 |
+| coupling between signal nets removed | −1.184 |
+| every capacitor on OUTP and OUTN removed | −1.230 |
+| ports also tied to the right ring pins | −0.012 |
+| ports on the right ring pins alone | +1.201 |
+
+The supply pins now sit on the axis (section Placement), and each stage of both chains sees the same supply wiring, less than the P chain saw before. On that layout `signoff run signoff/wien_bridge.toml -j 4 -v` gave a mismatch of −0.001 ps at tt, −0.003 ps at ss and −0.002 ps at ff. Its 40 samples give a mean of +0.18 ps and a sigma of 4.37 ps, so delay_mismatch reports 13.28 ps, up from 12.27 ps in the same run on the side pins, while the end larger in magnitude falls from −14.36 to −12.93 ps. The tables of this section and of sections Supply current and Drive lag are still those of the side pins.
 
 Run one at a time on one ngspice thread, the bench took 5.0 to 5.8 s at each corner and in a Monte Carlo sample, and up to 7.8 s with other simulations beside it. The sim command above ran the extraction and the 43 transients in 72 s on four cores, with 269 s of processor time. The first draft with a 1 ns step and one settling period took 21 s a run.
 
