@@ -23,7 +23,8 @@ every corner and the phase plot of the design notes) and `make datasheet` (the
 CACE datasheet over its whole grid, on all cores unless `JOBS` says otherwise, the
 specification rows of both blocks and the ROM's address timing, and then the
 datasheet page). `make check-arrays` checks
-the centroids and dummies of both built arrays. The cells built so far are
+the centroids and dummies of both built arrays, and `make check-mirror` compares the
+built block with its mirror image about its vertical axis. The cells built so far are
 the resistor array rppd_array, the capacitor array cmim_array, the bridge core
 wien_core, the bridge drivers driver_pair and the whole block wien_bridge, which
 places the drivers and the core inside a supply ring. The library also holds a model of
