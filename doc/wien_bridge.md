@@ -477,7 +477,7 @@ CACE runs every combination of a parameter's conditions. So one condition, `corn
 
 ### Parameters and results
 
-A parameter carries the limits of the locked row that measures the same figure, and otherwise prints its figure with `any` as its limits. The results come from `make datasheet` on 20 December 2026 (CACE run RUN_2026-12-20_21-21-15), and every parameter passed.
+A parameter carries the limits of the locked row that measures the same figure, and otherwise prints its figure with `any` as its limits. The results come from `make datasheet` on 20 December 2026 (CACE run RUN_2026-12-20_23-38-14), on the layout with the supply pins on the axis, and every parameter passed.
 
 | parameter | conditions | runs | limits, from row | least | greatest |
 |---|---|---|---|---|---|
@@ -485,13 +485,13 @@ A parameter carries the limits of the locked row that measures the same figure, 
 | f0 | each corner, −40, 27 and 85 C | 9 | 350 to 700 kHz, f0 | 387.06 kHz (ss, 85 C) | 581.53 kHz (ff, −40 C) |
 | phase | each corner, the sweep's 14 temperatures | 42 | printed | −10.045° (ss, 85 C) | +5.950° (ff, −40 C) |
 | zout | each corner's own point | 3 | at most 20 Ω, zout | 7.02 Ω (ff) | 13.91 Ω (ss) |
-| supply_current | each corner's own point | 3 | at most 100 µA, supply_current | 29.33 µA (ss, 3.0 V) | 38.55 µA (ff, 3.6 V) |
-| supply_current_vdd | tt, 3.0, 3.3 and 3.6 V | 3 | at most 100 µA, supply_current | 29.76 µA (3.0 V) | 37.63 µA (3.6 V) |
-| delay | each corner's own point | 3 | skew at most 22 ps, delay_skew, and the delays and their difference printed | skew 1.20 ps (ff) | skew 1.23 ps (tt) |
+| supply_current | each corner's own point | 3 | at most 100 µA, supply_current | 29.43 µA (ss, 3.0 V) | 38.83 µA (ff, 3.6 V) |
+| supply_current_vdd | tt, 3.0, 3.3 and 3.6 V | 3 | at most 100 µA, supply_current | 29.89 µA (3.0 V) | 37.84 µA (3.6 V) |
+| delay | each corner's own point | 3 | skew at most 22 ps, delay_skew, and the delays and their difference printed | skew 0.0029 ps (tt) | skew 0.0051 ps (ss) |
 
-The delays of the P and N chains run from 506.48 and 507.68 ps at ff to 796.98 and 798.20 ps at ss. The difference of the two is the layout's skew without mismatch, so it is printed only. The row delay_mismatch judges the 3 sigma of 40 Monte Carlo samples, which the datasheet does not run. The supply current row is set at 3.3 V, and the datasheet also holds its limit at the corners' own supplies. In CACE's summary, the typical value is the median over all runs of a parameter, not the value at the typical conditions.
+The delays of the P and N chains run from 505.56 and 505.57 ps at ff to 795.96 and 795.97 ps at ss. The difference of the two is the layout's skew without mismatch, so it is printed only. The row delay_mismatch judges the 3 sigma of 40 Monte Carlo samples, which the datasheet does not run. The supply current row is set at 3.3 V, and the datasheet also holds its limit at the corners' own supplies. In CACE's summary, the typical value is the median over all runs of a parameter, not the value at the typical conditions.
 
-The grid is 64 runs, 9 of them transients of the whole block. In the first run of the grid (RUN_2026-12-20_19-55-00), CACE with 8 jobs took 64 s on 8 cores, with 402 s of processor time, and CACE itself reported 60 s. The run whose results are committed had 6 jobs on 6 cores, and CACE reported 75 s. From the times of each run's netlist and data file, a delay transient took 13 to 27 s and a power transient of three periods 48 to 58 s, with the other runs beside them.
+The grid is 64 runs, 9 of them transients of the whole block. In the first run of the grid (RUN_2026-12-20_19-55-00), CACE with 8 jobs took 64 s on 8 cores, with 402 s of processor time, and CACE itself reported 60 s. The runs whose results were committed later had 6 jobs on 6 cores, and CACE reported 75 s and 74 s. From the times of each run's netlist and data file, a delay transient took 13 to 27 s and a power transient of three periods 48 to 58 s, with the other runs beside them.
 
 ### CI point
 
@@ -522,11 +522,11 @@ The datasheet that a user reads first is doc/datasheet/wien_bridge.md, with its 
 
 ### Specification table
 
-Each cell gives a row's values at one corner, as one number or as the range of the values that the row's bench printed there. The margin is the least distance of any value from the row's limits, so for a row with a maximum only it is taken from the greatest value, as signoff judges it. For delay_mismatch that is mean + 3σ, 12.32 ps, and the margin is 9.68 ps, while mean − 3σ is −14.41 ps, so the difference read as a magnitude would leave 7.59 ps. A row whose worst value lies outside its limits is shown as failing, or as missed for a stretch row. A row that signoff/pending names by its block and row name is also marked pending, and its reason follows the row's definition.
+Each cell gives a row's values at one corner, as one number or as the range of the values that the row's bench printed there. The margin is the least distance of any value from the row's limits, so for a row with a maximum only it is taken from the greatest value, as signoff judges it. For delay_mismatch that is mean + 3σ, 13.28 ps, and the margin is 8.72 ps. Mean − 3σ is −12.93 ps, so here the greater value is also the larger in magnitude. On the earlier layout with side pins the two ends were 12.31 and −14.41 ps, and the magnitude would have left 7.59 ps against the 9.69 ps that the page showed. A row whose worst value lies outside its limits is shown as failing, or as missed for a stretch row. A row that signoff/pending names by its block and row name is also marked pending, and its reason follows the row's definition.
 
 ### Runs
 
-The committed results come from one run of `make datasheet` on 20 December 2026, on a clean clone of the commit that added the page, with 6 jobs on 6 cores. It took 26.5 minutes. The CACE grid took 75 s, `signoff run signoff/wien_bridge.toml --only spec` 6.5 minutes, the same for trim_rom 1.5 minutes and the address timing 15 minutes.
+The committed results come from one run of `make datasheet` on 20 December 2026, on a clean clone of the commit that adds the mirror check, after the supply pins moved onto the axis, with 6 jobs on 6 cores. It took 25.6 minutes, of which the CACE grid took 74 s. The run before it, on the side pins, took 26.5 minutes, with 75 s for CACE, 6.5 minutes for `signoff run signoff/wien_bridge.toml --only spec`, 1.5 minutes for the same on trim_rom and 15 minutes for the address timing.
 
 The transient figures of two runs of the same tree differ in their fourth or fifth digit. The CACE supply current at ff was 38.514 µA in RUN_2026-12-20_19-55-00 and 38.550 µA in RUN_2026-12-20_21-21-15, and signoff's delay_skew at tt gave 1.2297, 1.2308 and 1.2342 ps in three runs. The AC figures repeat exactly. A new `make datasheet` therefore changes the page in its last digits, and the page is committed again with the run that made it.
 
