@@ -440,8 +440,7 @@ def trim_words_table(path):
         values = contents.read(path)
     except contents.ContentsError as error:
         raise DatasheetError(str(error)) from None
-    words = [sum(values[first + place] << (4 * place) for place in range(trim_words.NIBBLES_PER_WORD))
-             for first in range(0, contents.ADDRESSES, trim_words.NIBBLES_PER_WORD)]
+    words = trim_words.words_of(values)
     table = []
     for index, field in enumerate(trim_words.FIELDS):
         stored = getattr(coefficients, field.attribute)
@@ -456,10 +455,16 @@ def trim_words_table(path):
 
 # Plots
 
-def plot_phase(fits, path, description):
+def plotting():
+    # matplotlib is loaded only when a page is drawn, so that reading the sources stays quick
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def plot_phase(fits, path, description):
+    pyplot = plotting()
 
     figure, axes = pyplot.subplots(3, 1, sharex=True, figsize=(6, 7), dpi=100)
     for fit, marker in zip(fits, "os^v"):
@@ -487,9 +492,7 @@ def plot_phase(fits, path, description):
 
 
 def plot_supply(vdd_rows, corner_points, limit, path, description):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+    pyplot = plotting()
 
     figure, axis = pyplot.subplots(figsize=(6, 3.5), dpi=100)
     axis.plot([row["vdd"] for row in vdd_rows], [row["idd_ua"] for row in vdd_rows], "o-", label="tt, 27 C")
@@ -506,9 +509,7 @@ def plot_supply(vdd_rows, corner_points, limit, path, description):
 
 
 def plot_lag(tables, path, description):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+    pyplot = plotting()
 
     figure, axis = pyplot.subplots(figsize=(6, 3.5), dpi=100)
     for vdd in sorted(tables):
@@ -523,7 +524,7 @@ def plot_lag(tables, path, description):
 
 
 def save(figure, path, description):
-    import matplotlib.pyplot as pyplot
+    pyplot = plotting()
 
     # The PNG names its generator in its own text chunks, and carries no date, so
     # that a rebuilt plot equals the committed one.

@@ -113,12 +113,17 @@ def contents_text(coefficients, first_line):
     return "\n".join(lines) + "\n"
 
 
+def words_of(values):
+    """The four 16-bit words from the sixteen 4-bit values in address order."""
+    return [sum(values[first + place] << (4 * place) for place in range(NIBBLES_PER_WORD))
+            for first in range(0, ADDRESSES, NIBBLES_PER_WORD)]
+
+
 def decode_text(text, source):
     """Coefficients from the text of a contents file, source naming it in every message."""
     values, data_lines = contents.parse(text, source)
 
-    words = [sum(values[first + place] << (4 * place) for place in range(NIBBLES_PER_WORD))
-             for first in range(0, ADDRESSES, NIBBLES_PER_WORD)]
+    words = words_of(values)
     expected = check_word(words)
     if words[-1] != expected:
         raise ContentsError(f"{source} lines {data_lines[-NIBBLES_PER_WORD]} to {data_lines[-1]}: "
