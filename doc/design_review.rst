@@ -647,8 +647,8 @@ These findings come from "Design review of the architecture", section
 Probes of the landed block
 --------------------------
 
-A probe changes the landed design in a copy and runs the sign-off on it, to
-find a fault that no check sees. Each case here now has a check of its own.
+A probe changes the landed design or its stimulus in a copy and simulates it,
+to find a fault that no check sees. Each row names what now covers its case.
 
 .. list-table::
    :header-rows: 1
@@ -667,3 +667,7 @@ find a fault that no check sees. Each case here now has a check of its own.
      - Covered. The drawn block passes the check with only the listed
        output drops, and the fault fails it on Metal2 ("Sensor bridge
        block", section Symmetry).
+   * - Clocks with 3 ns edges were reported to take delay_mismatch past its
+       limit at ss, and faster edges to shorten the drive lag. Not run here.
+     - No bench. The datasheet asks for edges of 1 ns or less.
+     - Documented.

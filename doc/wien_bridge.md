@@ -156,7 +156,7 @@ Each driver chain delays its clock by about 630 ps at tt on the way to the bridg
 
 ### Bench
 
-`benches/delay.sp` drives the block as the power bench does, with complementary clocks from 0 to VDD at 500 kHz with 1 ns edges, and holds OUTP and OUTN at VDD/2 through 0 V sources. It takes each delay between the crossings of VDD/2 by a clock and by DP or DN, which the top cell labels. Both chains are non-inverting. CKP rises as CKN falls, so the first edge gives the rise delay of the P chain and the fall delay of the N chain, and the edge half a period later gives the other two. The deck prints four figures.
+`benches/delay.sp` drives the block as the power bench does, with complementary clocks from 0 to VDD at 500 kHz with 1 ns edges, and holds OUTP and OUTN at VDD/2 through 0 V sources. Slower clock edges raise the mismatch, which is why the datasheet asks for edges of 1 ns or less. The deck takes each delay between the crossings of VDD/2 by a clock and by DP or DN, which the top cell labels. Both chains are non-inverting. CKP rises as CKN falls, so the first edge gives the rise delay of the P chain and the fall delay of the N chain, and the edge half a period later gives the other two. The deck prints four figures.
 
 | figure | what it is |
 |---|---|
@@ -318,7 +318,7 @@ These figures come from `signoff sim signoff/wien_bridge.toml drive` on the extr
 | ss, 3.0 V | 129.52 | 141.32 | 152.85 | 23.33 |
 | ff, 3.6 V | 97.56 | 106.09 | 114.79 | 17.23 |
 
-All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to the 0.17 mdeg/K of "cavlet architecture", section Sensor bridge. The stretch row drive_drift asks for at most 4 mdeg, below which the reference keeps its whole driver delay, and our chains miss it by a factor of 4 to 6 at every corner. The row is printed and stays on the pending list with these figures. The sensor need not meet it, because the trim words take the lag at each temperature from this bench, through the table that `benches/drive_fit.py --store` keeps in benches/drive_lag.toml from the tt run of 20 Dec 2026, and the Verilog-A model is to do the same. In the CI run of this commit on eight cores, each corner's run took 62 to 64 s for its three points.
+All lags are in millidegrees. The lag grows by about 0.16 mdeg/K at tt, close to the 0.17 mdeg/K of "cavlet architecture", section Sensor bridge. The stretch row drive_drift asks for at most 4 mdeg, below which the reference keeps its whole driver delay, and our chains miss it by a factor of 4 to 6 at every corner. The row is printed and stays on the pending list with these figures. The sensor need not meet it, because the trim words take the lag at each temperature from this bench, through the table that `benches/drive_fit.py --store` keeps in benches/drive_lag.toml from the tt run of 20 Dec 2026, and the Verilog-A model does the same. In the CI run of this commit on eight cores, each corner's run took 62 to 64 s for its three points.
 
 ## Summed phase
 
@@ -418,7 +418,7 @@ The transient figures come from `signoff sim signoff/wien_bridge.toml va --corne
 | 3.3 V | +2.153 mdeg | +2.145 mdeg | +2.138 mdeg |
 | 3.6 V | +2.164 mdeg | +2.158 mdeg | +2.156 mdeg |
 
-The model agrees with the block within 2.2 mdeg everywhere, about a tenth of the row. Nearly all of it is the block's wiring around the core, which the model leaves out because it is drawn from wien_core alone (section Summed phase, Results). `signoff sim signoff/wien_bridge.toml va_ac --corner tt` on the same day gave bridge_error_mdeg from 0.2031 to 0.2034 and sweep_error_mdeg from 0.2015 to 0.2034 over the 14 temperatures. The 0.2 mdeg is the depletion of the rppd body at the bridge's DC bias of 1.65 V, which ngspice's R3-CMC model has and the model leaves out, as the bridge model does ("Bridge model", section "Model against ngspice").
+With the benches' 1 ns clock edges the model agrees with the block within 2.2 mdeg everywhere, about a tenth of the row. Nearly all of that is the block's wiring around the core, which the model leaves out because it is drawn from wien_core alone (section Summed phase, Results). The model's lag does not follow the clock edge, so with other edges it is off by the change in the block's lag. `signoff sim signoff/wien_bridge.toml va_ac --corner tt` on the same day gave bridge_error_mdeg from 0.2031 to 0.2034 and sweep_error_mdeg from 0.2015 to 0.2034 over the 14 temperatures. The 0.2 mdeg is the depletion of the rppd body at the bridge's DC bias of 1.65 V, which ngspice's R3-CMC model has and the model leaves out, as the bridge model does ("Bridge model", section "Model against ngspice").
 
 The planted fault va_no_lag writes zeros in place of the time constants, so the model drives its bridge without the lag. It needs no transient, since va_sweep catches it in the AC bench. In `signoff run signoff/wien_bridge.toml` on 20 December 2026 it gave sweep_error_mdeg from 104.81 to 125.01 mdeg, the lag less the 5.7 mdeg or so that the output resistance still gives.
 

@@ -20,6 +20,8 @@ Two complementary square waves at 500 kHz enter at CKP and CKN. Each one is buff
 
 The layers are those of the LEF abstract. The top cell also labels DP, DN, XP and XN on Metal4 for probing, and they are not pins.
 
+CKP and CKN must be driven rail to rail with rise and fall times of 1 ns or less, as the benches behind this page drive them. Slower edges raise the delay mismatch of the drivers, and with 3 ns edges the delay_mismatch row fails at ss.
+
 ### Corners
 
 | corner | MOS | rppd and rhigh | cap_cmim | VDD (V) | temperature (C) |
@@ -133,7 +135,7 @@ The delay of each chain is the mean of its rise and fall delays from the clock i
 | ss | 796.0 | 796.0 | 0.01 |
 | ff | 505.6 | 505.6 | 0.00 |
 
-The drive lags behind the clocks by the chains' delay, and the lag grows with temperature and falls with the supply. The trim and the Verilog-A model take the lag at each temperature from this table.
+The drive lags behind the clocks by the chains' delay, and the lag grows with temperature and falls with the supply.
 
 ![Drive lag against temperature at three supplies](wien_bridge_lag.png)
 
@@ -142,6 +144,8 @@ The drive lags behind the clocks by the chains' delay, and the lag grows with te
 | 3.0 | 117.4 | 128.6 | 139.7 |
 | 3.3 | 110.5 | 120.6 | 130.7 |
 | 3.6 | 105.5 | 114.5 | 123.7 |
+
+The delays and the lag are those of clocks with 1 ns edges. Faster edges shorten both, and the trim and the Verilog-A model, which take the lag from this table, do not follow them.
 
 ### Supply current
 
